@@ -1,0 +1,554 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -300 80 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -300 120 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vcc}
+C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=cin_p model=cap_cmim spiceprefix=X w=52 l=52 m=1}
+N 0 -30 0 -50 {lab=inp}
+C {devices/lab_pin.sym} 0 -50 0 1 {name=l1 sig_type=std_logic lab=inp}
+N 0 30 0 50 {lab=b_p}
+C {devices/lab_pin.sym} 0 50 0 1 {name=l2 sig_type=std_logic lab=b_p}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=rt_p model=rppd spiceprefix=X b=0 w=10 l=1.65 m=1 body=gnd}
+N 320 -30 320 -50 {lab=b_p}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=l3 sig_type=std_logic lab=b_p}
+N 320 30 320 50 {lab=vb1}
+C {devices/lab_pin.sym} 320 50 0 1 {name=l4 sig_type=std_logic lab=vb1}
+C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=qin_p_1 model=npn13G2 spiceprefix=X Nx=1}
+N 660 -30 660 -50 {lab=mid_p}
+C {devices/lab_pin.sym} 660 -50 0 1 {name=l5 sig_type=std_logic lab=mid_p}
+N 620 0 600 0 {lab=b_p}
+C {devices/lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=b_p}
+N 660 30 660 50 {lab=e_p}
+C {devices/lab_pin.sym} 660 50 0 1 {name=l7 sig_type=std_logic lab=e_p}
+N 660 0 680 0 {lab=gnd}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=qin_p_2 model=npn13G2 spiceprefix=X Nx=1}
+N 980 -30 980 -50 {lab=mid_p}
+C {devices/lab_pin.sym} 980 -50 0 1 {name=l9 sig_type=std_logic lab=mid_p}
+N 940 0 920 0 {lab=b_p}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l10 sig_type=std_logic lab=b_p}
+N 980 30 980 50 {lab=e_p}
+C {devices/lab_pin.sym} 980 50 0 1 {name=l11 sig_type=std_logic lab=e_p}
+N 980 0 1000 0 {lab=gnd}
+C {devices/lab_pin.sym} 1000 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 0 0 0 {name=qin_p_3 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 -30 1300 -50 {lab=mid_p}
+C {devices/lab_pin.sym} 1300 -50 0 1 {name=l13 sig_type=std_logic lab=mid_p}
+N 1260 0 1240 0 {lab=b_p}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=b_p}
+N 1300 30 1300 50 {lab=e_p}
+C {devices/lab_pin.sym} 1300 50 0 1 {name=l15 sig_type=std_logic lab=e_p}
+N 1300 0 1320 0 {lab=gnd}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=qin_p_4 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 -30 1620 -50 {lab=mid_p}
+C {devices/lab_pin.sym} 1620 -50 0 1 {name=l17 sig_type=std_logic lab=mid_p}
+N 1580 0 1560 0 {lab=b_p}
+C {devices/lab_pin.sym} 1560 0 0 0 {name=l18 sig_type=std_logic lab=b_p}
+N 1620 30 1620 50 {lab=e_p}
+C {devices/lab_pin.sym} 1620 50 0 1 {name=l19 sig_type=std_logic lab=e_p}
+N 1620 0 1640 0 {lab=gnd}
+C {devices/lab_pin.sym} 1640 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=qin_p_5 model=npn13G2 spiceprefix=X Nx=1}
+N 20 190 20 170 {lab=mid_p}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l21 sig_type=std_logic lab=mid_p}
+N -20 220 -40 220 {lab=b_p}
+C {devices/lab_pin.sym} -40 220 0 0 {name=l22 sig_type=std_logic lab=b_p}
+N 20 250 20 270 {lab=e_p}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l23 sig_type=std_logic lab=e_p}
+N 20 220 40 220 {lab=gnd}
+C {devices/lab_pin.sym} 40 220 0 1 {name=l24 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 220 0 0 {name=qin_p_6 model=npn13G2 spiceprefix=X Nx=1}
+N 340 190 340 170 {lab=mid_p}
+C {devices/lab_pin.sym} 340 170 0 1 {name=l25 sig_type=std_logic lab=mid_p}
+N 300 220 280 220 {lab=b_p}
+C {devices/lab_pin.sym} 280 220 0 0 {name=l26 sig_type=std_logic lab=b_p}
+N 340 250 340 270 {lab=e_p}
+C {devices/lab_pin.sym} 340 270 0 1 {name=l27 sig_type=std_logic lab=e_p}
+N 340 220 360 220 {lab=gnd}
+C {devices/lab_pin.sym} 360 220 0 1 {name=l28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 220 0 0 {name=qin_p_7 model=npn13G2 spiceprefix=X Nx=1}
+N 660 190 660 170 {lab=mid_p}
+C {devices/lab_pin.sym} 660 170 0 1 {name=l29 sig_type=std_logic lab=mid_p}
+N 620 220 600 220 {lab=b_p}
+C {devices/lab_pin.sym} 600 220 0 0 {name=l30 sig_type=std_logic lab=b_p}
+N 660 250 660 270 {lab=e_p}
+C {devices/lab_pin.sym} 660 270 0 1 {name=l31 sig_type=std_logic lab=e_p}
+N 660 220 680 220 {lab=gnd}
+C {devices/lab_pin.sym} 680 220 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 220 0 0 {name=qin_p_8 model=npn13G2 spiceprefix=X Nx=1}
+N 980 190 980 170 {lab=mid_p}
+C {devices/lab_pin.sym} 980 170 0 1 {name=l33 sig_type=std_logic lab=mid_p}
+N 940 220 920 220 {lab=b_p}
+C {devices/lab_pin.sym} 920 220 0 0 {name=l34 sig_type=std_logic lab=b_p}
+N 980 250 980 270 {lab=e_p}
+C {devices/lab_pin.sym} 980 270 0 1 {name=l35 sig_type=std_logic lab=e_p}
+N 980 220 1000 220 {lab=gnd}
+C {devices/lab_pin.sym} 1000 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 220 0 0 {name=qin_p_9 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 190 1300 170 {lab=mid_p}
+C {devices/lab_pin.sym} 1300 170 0 1 {name=l37 sig_type=std_logic lab=mid_p}
+N 1260 220 1240 220 {lab=b_p}
+C {devices/lab_pin.sym} 1240 220 0 0 {name=l38 sig_type=std_logic lab=b_p}
+N 1300 250 1300 270 {lab=e_p}
+C {devices/lab_pin.sym} 1300 270 0 1 {name=l39 sig_type=std_logic lab=e_p}
+N 1300 220 1320 220 {lab=gnd}
+C {devices/lab_pin.sym} 1320 220 0 1 {name=l40 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 220 0 0 {name=qin_p_10 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 190 1620 170 {lab=mid_p}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l41 sig_type=std_logic lab=mid_p}
+N 1580 220 1560 220 {lab=b_p}
+C {devices/lab_pin.sym} 1560 220 0 0 {name=l42 sig_type=std_logic lab=b_p}
+N 1620 250 1620 270 {lab=e_p}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l43 sig_type=std_logic lab=e_p}
+N 1620 220 1640 220 {lab=gnd}
+C {devices/lab_pin.sym} 1640 220 0 1 {name=l44 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 440 0 0 {name=qin_p_11 model=npn13G2 spiceprefix=X Nx=1}
+N 20 410 20 390 {lab=mid_p}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l45 sig_type=std_logic lab=mid_p}
+N -20 440 -40 440 {lab=b_p}
+C {devices/lab_pin.sym} -40 440 0 0 {name=l46 sig_type=std_logic lab=b_p}
+N 20 470 20 490 {lab=e_p}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l47 sig_type=std_logic lab=e_p}
+N 20 440 40 440 {lab=gnd}
+C {devices/lab_pin.sym} 40 440 0 1 {name=l48 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 440 0 0 {name=qin_p_12 model=npn13G2 spiceprefix=X Nx=1}
+N 340 410 340 390 {lab=mid_p}
+C {devices/lab_pin.sym} 340 390 0 1 {name=l49 sig_type=std_logic lab=mid_p}
+N 300 440 280 440 {lab=b_p}
+C {devices/lab_pin.sym} 280 440 0 0 {name=l50 sig_type=std_logic lab=b_p}
+N 340 470 340 490 {lab=e_p}
+C {devices/lab_pin.sym} 340 490 0 1 {name=l51 sig_type=std_logic lab=e_p}
+N 340 440 360 440 {lab=gnd}
+C {devices/lab_pin.sym} 360 440 0 1 {name=l52 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 440 0 0 {name=qin_p_13 model=npn13G2 spiceprefix=X Nx=1}
+N 660 410 660 390 {lab=mid_p}
+C {devices/lab_pin.sym} 660 390 0 1 {name=l53 sig_type=std_logic lab=mid_p}
+N 620 440 600 440 {lab=b_p}
+C {devices/lab_pin.sym} 600 440 0 0 {name=l54 sig_type=std_logic lab=b_p}
+N 660 470 660 490 {lab=e_p}
+C {devices/lab_pin.sym} 660 490 0 1 {name=l55 sig_type=std_logic lab=e_p}
+N 660 440 680 440 {lab=gnd}
+C {devices/lab_pin.sym} 680 440 0 1 {name=l56 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 440 0 0 {name=qin_p_14 model=npn13G2 spiceprefix=X Nx=1}
+N 980 410 980 390 {lab=mid_p}
+C {devices/lab_pin.sym} 980 390 0 1 {name=l57 sig_type=std_logic lab=mid_p}
+N 940 440 920 440 {lab=b_p}
+C {devices/lab_pin.sym} 920 440 0 0 {name=l58 sig_type=std_logic lab=b_p}
+N 980 470 980 490 {lab=e_p}
+C {devices/lab_pin.sym} 980 490 0 1 {name=l59 sig_type=std_logic lab=e_p}
+N 980 440 1000 440 {lab=gnd}
+C {devices/lab_pin.sym} 1000 440 0 1 {name=l60 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 1280 440 0 0 {name=rdeg_p model=rsil spiceprefix=X b=0 w=6 l=0.5 m=1 body=gnd}
+N 1280 410 1280 390 {lab=e_p}
+C {devices/lab_pin.sym} 1280 390 0 1 {name=l61 sig_type=std_logic lab=e_p}
+N 1280 470 1280 490 {lab=gnd}
+C {devices/lab_pin.sym} 1280 490 0 1 {name=l62 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 440 0 0 {name=qcas_p_1 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 410 1620 390 {lab=c_p}
+C {devices/lab_pin.sym} 1620 390 0 1 {name=l63 sig_type=std_logic lab=c_p}
+N 1580 440 1560 440 {lab=vb2}
+C {devices/lab_pin.sym} 1560 440 0 0 {name=l64 sig_type=std_logic lab=vb2}
+N 1620 470 1620 490 {lab=mid_p}
+C {devices/lab_pin.sym} 1620 490 0 1 {name=l65 sig_type=std_logic lab=mid_p}
+N 1620 440 1640 440 {lab=gnd}
+C {devices/lab_pin.sym} 1640 440 0 1 {name=l66 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 660 0 0 {name=qcas_p_2 model=npn13G2 spiceprefix=X Nx=1}
+N 20 630 20 610 {lab=c_p}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l67 sig_type=std_logic lab=c_p}
+N -20 660 -40 660 {lab=vb2}
+C {devices/lab_pin.sym} -40 660 0 0 {name=l68 sig_type=std_logic lab=vb2}
+N 20 690 20 710 {lab=mid_p}
+C {devices/lab_pin.sym} 20 710 0 1 {name=l69 sig_type=std_logic lab=mid_p}
+N 20 660 40 660 {lab=gnd}
+C {devices/lab_pin.sym} 40 660 0 1 {name=l70 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 660 0 0 {name=qcas_p_3 model=npn13G2 spiceprefix=X Nx=1}
+N 340 630 340 610 {lab=c_p}
+C {devices/lab_pin.sym} 340 610 0 1 {name=l71 sig_type=std_logic lab=c_p}
+N 300 660 280 660 {lab=vb2}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l72 sig_type=std_logic lab=vb2}
+N 340 690 340 710 {lab=mid_p}
+C {devices/lab_pin.sym} 340 710 0 1 {name=l73 sig_type=std_logic lab=mid_p}
+N 340 660 360 660 {lab=gnd}
+C {devices/lab_pin.sym} 360 660 0 1 {name=l74 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 660 0 0 {name=qcas_p_4 model=npn13G2 spiceprefix=X Nx=1}
+N 660 630 660 610 {lab=c_p}
+C {devices/lab_pin.sym} 660 610 0 1 {name=l75 sig_type=std_logic lab=c_p}
+N 620 660 600 660 {lab=vb2}
+C {devices/lab_pin.sym} 600 660 0 0 {name=l76 sig_type=std_logic lab=vb2}
+N 660 690 660 710 {lab=mid_p}
+C {devices/lab_pin.sym} 660 710 0 1 {name=l77 sig_type=std_logic lab=mid_p}
+N 660 660 680 660 {lab=gnd}
+C {devices/lab_pin.sym} 680 660 0 1 {name=l78 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 660 0 0 {name=qcas_p_5 model=npn13G2 spiceprefix=X Nx=1}
+N 980 630 980 610 {lab=c_p}
+C {devices/lab_pin.sym} 980 610 0 1 {name=l79 sig_type=std_logic lab=c_p}
+N 940 660 920 660 {lab=vb2}
+C {devices/lab_pin.sym} 920 660 0 0 {name=l80 sig_type=std_logic lab=vb2}
+N 980 690 980 710 {lab=mid_p}
+C {devices/lab_pin.sym} 980 710 0 1 {name=l81 sig_type=std_logic lab=mid_p}
+N 980 660 1000 660 {lab=gnd}
+C {devices/lab_pin.sym} 1000 660 0 1 {name=l82 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 660 0 0 {name=qcas_p_6 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 630 1300 610 {lab=c_p}
+C {devices/lab_pin.sym} 1300 610 0 1 {name=l83 sig_type=std_logic lab=c_p}
+N 1260 660 1240 660 {lab=vb2}
+C {devices/lab_pin.sym} 1240 660 0 0 {name=l84 sig_type=std_logic lab=vb2}
+N 1300 690 1300 710 {lab=mid_p}
+C {devices/lab_pin.sym} 1300 710 0 1 {name=l85 sig_type=std_logic lab=mid_p}
+N 1300 660 1320 660 {lab=gnd}
+C {devices/lab_pin.sym} 1320 660 0 1 {name=l86 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 660 0 0 {name=qcas_p_7 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 630 1620 610 {lab=c_p}
+C {devices/lab_pin.sym} 1620 610 0 1 {name=l87 sig_type=std_logic lab=c_p}
+N 1580 660 1560 660 {lab=vb2}
+C {devices/lab_pin.sym} 1560 660 0 0 {name=l88 sig_type=std_logic lab=vb2}
+N 1620 690 1620 710 {lab=mid_p}
+C {devices/lab_pin.sym} 1620 710 0 1 {name=l89 sig_type=std_logic lab=mid_p}
+N 1620 660 1640 660 {lab=gnd}
+C {devices/lab_pin.sym} 1640 660 0 1 {name=l90 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 880 0 0 {name=qcas_p_8 model=npn13G2 spiceprefix=X Nx=1}
+N 20 850 20 830 {lab=c_p}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l91 sig_type=std_logic lab=c_p}
+N -20 880 -40 880 {lab=vb2}
+C {devices/lab_pin.sym} -40 880 0 0 {name=l92 sig_type=std_logic lab=vb2}
+N 20 910 20 930 {lab=mid_p}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l93 sig_type=std_logic lab=mid_p}
+N 20 880 40 880 {lab=gnd}
+C {devices/lab_pin.sym} 40 880 0 1 {name=l94 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 320 880 0 0 {name=cb_p model=cap_cmim spiceprefix=X w=20 l=20 m=1}
+N 320 850 320 830 {lab=vb2}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l95 sig_type=std_logic lab=vb2}
+N 320 910 320 930 {lab=gnd}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l96 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 640 880 0 0 {name=rl_p model=rppd spiceprefix=X b=0 w=10 l=5.2 m=1 body=gnd}
+N 640 850 640 830 {lab=vcc}
+C {devices/lab_pin.sym} 640 830 0 1 {name=l97 sig_type=std_logic lab=vcc}
+N 640 910 640 930 {lab=c_p}
+C {devices/lab_pin.sym} 640 930 0 1 {name=l98 sig_type=std_logic lab=c_p}
+C {sg13g2_pr/cap_cmim.sym} 960 880 0 0 {name=cout_p model=cap_cmim spiceprefix=X w=52 l=52 m=1}
+N 960 850 960 830 {lab=c_p}
+C {devices/lab_pin.sym} 960 830 0 1 {name=l99 sig_type=std_logic lab=c_p}
+N 960 910 960 930 {lab=outp}
+C {devices/lab_pin.sym} 960 930 0 1 {name=l100 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1280 880 0 0 {name=cin_n model=cap_cmim spiceprefix=X w=52 l=52 m=1}
+N 1280 850 1280 830 {lab=inn}
+C {devices/lab_pin.sym} 1280 830 0 1 {name=l101 sig_type=std_logic lab=inn}
+N 1280 910 1280 930 {lab=b_n}
+C {devices/lab_pin.sym} 1280 930 0 1 {name=l102 sig_type=std_logic lab=b_n}
+C {sg13g2_pr/rppd.sym} 1600 880 0 0 {name=rt_n model=rppd spiceprefix=X b=0 w=10 l=1.65 m=1 body=gnd}
+N 1600 850 1600 830 {lab=b_n}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=l103 sig_type=std_logic lab=b_n}
+N 1600 910 1600 930 {lab=vb1}
+C {devices/lab_pin.sym} 1600 930 0 1 {name=l104 sig_type=std_logic lab=vb1}
+C {sg13g2_pr/npn13G2.sym} 0 1100 0 0 {name=qin_n_1 model=npn13G2 spiceprefix=X Nx=1}
+N 20 1070 20 1050 {lab=mid_n}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l105 sig_type=std_logic lab=mid_n}
+N -20 1100 -40 1100 {lab=b_n}
+C {devices/lab_pin.sym} -40 1100 0 0 {name=l106 sig_type=std_logic lab=b_n}
+N 20 1130 20 1150 {lab=e_n}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l107 sig_type=std_logic lab=e_n}
+N 20 1100 40 1100 {lab=gnd}
+C {devices/lab_pin.sym} 40 1100 0 1 {name=l108 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 1100 0 0 {name=qin_n_2 model=npn13G2 spiceprefix=X Nx=1}
+N 340 1070 340 1050 {lab=mid_n}
+C {devices/lab_pin.sym} 340 1050 0 1 {name=l109 sig_type=std_logic lab=mid_n}
+N 300 1100 280 1100 {lab=b_n}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l110 sig_type=std_logic lab=b_n}
+N 340 1130 340 1150 {lab=e_n}
+C {devices/lab_pin.sym} 340 1150 0 1 {name=l111 sig_type=std_logic lab=e_n}
+N 340 1100 360 1100 {lab=gnd}
+C {devices/lab_pin.sym} 360 1100 0 1 {name=l112 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 1100 0 0 {name=qin_n_3 model=npn13G2 spiceprefix=X Nx=1}
+N 660 1070 660 1050 {lab=mid_n}
+C {devices/lab_pin.sym} 660 1050 0 1 {name=l113 sig_type=std_logic lab=mid_n}
+N 620 1100 600 1100 {lab=b_n}
+C {devices/lab_pin.sym} 600 1100 0 0 {name=l114 sig_type=std_logic lab=b_n}
+N 660 1130 660 1150 {lab=e_n}
+C {devices/lab_pin.sym} 660 1150 0 1 {name=l115 sig_type=std_logic lab=e_n}
+N 660 1100 680 1100 {lab=gnd}
+C {devices/lab_pin.sym} 680 1100 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 1100 0 0 {name=qin_n_4 model=npn13G2 spiceprefix=X Nx=1}
+N 980 1070 980 1050 {lab=mid_n}
+C {devices/lab_pin.sym} 980 1050 0 1 {name=l117 sig_type=std_logic lab=mid_n}
+N 940 1100 920 1100 {lab=b_n}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l118 sig_type=std_logic lab=b_n}
+N 980 1130 980 1150 {lab=e_n}
+C {devices/lab_pin.sym} 980 1150 0 1 {name=l119 sig_type=std_logic lab=e_n}
+N 980 1100 1000 1100 {lab=gnd}
+C {devices/lab_pin.sym} 1000 1100 0 1 {name=l120 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 1100 0 0 {name=qin_n_5 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 1070 1300 1050 {lab=mid_n}
+C {devices/lab_pin.sym} 1300 1050 0 1 {name=l121 sig_type=std_logic lab=mid_n}
+N 1260 1100 1240 1100 {lab=b_n}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l122 sig_type=std_logic lab=b_n}
+N 1300 1130 1300 1150 {lab=e_n}
+C {devices/lab_pin.sym} 1300 1150 0 1 {name=l123 sig_type=std_logic lab=e_n}
+N 1300 1100 1320 1100 {lab=gnd}
+C {devices/lab_pin.sym} 1320 1100 0 1 {name=l124 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 1100 0 0 {name=qin_n_6 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 1070 1620 1050 {lab=mid_n}
+C {devices/lab_pin.sym} 1620 1050 0 1 {name=l125 sig_type=std_logic lab=mid_n}
+N 1580 1100 1560 1100 {lab=b_n}
+C {devices/lab_pin.sym} 1560 1100 0 0 {name=l126 sig_type=std_logic lab=b_n}
+N 1620 1130 1620 1150 {lab=e_n}
+C {devices/lab_pin.sym} 1620 1150 0 1 {name=l127 sig_type=std_logic lab=e_n}
+N 1620 1100 1640 1100 {lab=gnd}
+C {devices/lab_pin.sym} 1640 1100 0 1 {name=l128 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 1320 0 0 {name=qin_n_7 model=npn13G2 spiceprefix=X Nx=1}
+N 20 1290 20 1270 {lab=mid_n}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l129 sig_type=std_logic lab=mid_n}
+N -20 1320 -40 1320 {lab=b_n}
+C {devices/lab_pin.sym} -40 1320 0 0 {name=l130 sig_type=std_logic lab=b_n}
+N 20 1350 20 1370 {lab=e_n}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l131 sig_type=std_logic lab=e_n}
+N 20 1320 40 1320 {lab=gnd}
+C {devices/lab_pin.sym} 40 1320 0 1 {name=l132 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 1320 0 0 {name=qin_n_8 model=npn13G2 spiceprefix=X Nx=1}
+N 340 1290 340 1270 {lab=mid_n}
+C {devices/lab_pin.sym} 340 1270 0 1 {name=l133 sig_type=std_logic lab=mid_n}
+N 300 1320 280 1320 {lab=b_n}
+C {devices/lab_pin.sym} 280 1320 0 0 {name=l134 sig_type=std_logic lab=b_n}
+N 340 1350 340 1370 {lab=e_n}
+C {devices/lab_pin.sym} 340 1370 0 1 {name=l135 sig_type=std_logic lab=e_n}
+N 340 1320 360 1320 {lab=gnd}
+C {devices/lab_pin.sym} 360 1320 0 1 {name=l136 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 1320 0 0 {name=qin_n_9 model=npn13G2 spiceprefix=X Nx=1}
+N 660 1290 660 1270 {lab=mid_n}
+C {devices/lab_pin.sym} 660 1270 0 1 {name=l137 sig_type=std_logic lab=mid_n}
+N 620 1320 600 1320 {lab=b_n}
+C {devices/lab_pin.sym} 600 1320 0 0 {name=l138 sig_type=std_logic lab=b_n}
+N 660 1350 660 1370 {lab=e_n}
+C {devices/lab_pin.sym} 660 1370 0 1 {name=l139 sig_type=std_logic lab=e_n}
+N 660 1320 680 1320 {lab=gnd}
+C {devices/lab_pin.sym} 680 1320 0 1 {name=l140 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 1320 0 0 {name=qin_n_10 model=npn13G2 spiceprefix=X Nx=1}
+N 980 1290 980 1270 {lab=mid_n}
+C {devices/lab_pin.sym} 980 1270 0 1 {name=l141 sig_type=std_logic lab=mid_n}
+N 940 1320 920 1320 {lab=b_n}
+C {devices/lab_pin.sym} 920 1320 0 0 {name=l142 sig_type=std_logic lab=b_n}
+N 980 1350 980 1370 {lab=e_n}
+C {devices/lab_pin.sym} 980 1370 0 1 {name=l143 sig_type=std_logic lab=e_n}
+N 980 1320 1000 1320 {lab=gnd}
+C {devices/lab_pin.sym} 1000 1320 0 1 {name=l144 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 1320 0 0 {name=qin_n_11 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 1290 1300 1270 {lab=mid_n}
+C {devices/lab_pin.sym} 1300 1270 0 1 {name=l145 sig_type=std_logic lab=mid_n}
+N 1260 1320 1240 1320 {lab=b_n}
+C {devices/lab_pin.sym} 1240 1320 0 0 {name=l146 sig_type=std_logic lab=b_n}
+N 1300 1350 1300 1370 {lab=e_n}
+C {devices/lab_pin.sym} 1300 1370 0 1 {name=l147 sig_type=std_logic lab=e_n}
+N 1300 1320 1320 1320 {lab=gnd}
+C {devices/lab_pin.sym} 1320 1320 0 1 {name=l148 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 1320 0 0 {name=qin_n_12 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 1290 1620 1270 {lab=mid_n}
+C {devices/lab_pin.sym} 1620 1270 0 1 {name=l149 sig_type=std_logic lab=mid_n}
+N 1580 1320 1560 1320 {lab=b_n}
+C {devices/lab_pin.sym} 1560 1320 0 0 {name=l150 sig_type=std_logic lab=b_n}
+N 1620 1350 1620 1370 {lab=e_n}
+C {devices/lab_pin.sym} 1620 1370 0 1 {name=l151 sig_type=std_logic lab=e_n}
+N 1620 1320 1640 1320 {lab=gnd}
+C {devices/lab_pin.sym} 1640 1320 0 1 {name=l152 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 1540 0 0 {name=qin_n_13 model=npn13G2 spiceprefix=X Nx=1}
+N 20 1510 20 1490 {lab=mid_n}
+C {devices/lab_pin.sym} 20 1490 0 1 {name=l153 sig_type=std_logic lab=mid_n}
+N -20 1540 -40 1540 {lab=b_n}
+C {devices/lab_pin.sym} -40 1540 0 0 {name=l154 sig_type=std_logic lab=b_n}
+N 20 1570 20 1590 {lab=e_n}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l155 sig_type=std_logic lab=e_n}
+N 20 1540 40 1540 {lab=gnd}
+C {devices/lab_pin.sym} 40 1540 0 1 {name=l156 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 1540 0 0 {name=qin_n_14 model=npn13G2 spiceprefix=X Nx=1}
+N 340 1510 340 1490 {lab=mid_n}
+C {devices/lab_pin.sym} 340 1490 0 1 {name=l157 sig_type=std_logic lab=mid_n}
+N 300 1540 280 1540 {lab=b_n}
+C {devices/lab_pin.sym} 280 1540 0 0 {name=l158 sig_type=std_logic lab=b_n}
+N 340 1570 340 1590 {lab=e_n}
+C {devices/lab_pin.sym} 340 1590 0 1 {name=l159 sig_type=std_logic lab=e_n}
+N 340 1540 360 1540 {lab=gnd}
+C {devices/lab_pin.sym} 360 1540 0 1 {name=l160 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 640 1540 0 0 {name=rdeg_n model=rsil spiceprefix=X b=0 w=6 l=0.5 m=1 body=gnd}
+N 640 1510 640 1490 {lab=e_n}
+C {devices/lab_pin.sym} 640 1490 0 1 {name=l161 sig_type=std_logic lab=e_n}
+N 640 1570 640 1590 {lab=gnd}
+C {devices/lab_pin.sym} 640 1590 0 1 {name=l162 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 1540 0 0 {name=qcas_n_1 model=npn13G2 spiceprefix=X Nx=1}
+N 980 1510 980 1490 {lab=c_n}
+C {devices/lab_pin.sym} 980 1490 0 1 {name=l163 sig_type=std_logic lab=c_n}
+N 940 1540 920 1540 {lab=vb2}
+C {devices/lab_pin.sym} 920 1540 0 0 {name=l164 sig_type=std_logic lab=vb2}
+N 980 1570 980 1590 {lab=mid_n}
+C {devices/lab_pin.sym} 980 1590 0 1 {name=l165 sig_type=std_logic lab=mid_n}
+N 980 1540 1000 1540 {lab=gnd}
+C {devices/lab_pin.sym} 1000 1540 0 1 {name=l166 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 1540 0 0 {name=qcas_n_2 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 1510 1300 1490 {lab=c_n}
+C {devices/lab_pin.sym} 1300 1490 0 1 {name=l167 sig_type=std_logic lab=c_n}
+N 1260 1540 1240 1540 {lab=vb2}
+C {devices/lab_pin.sym} 1240 1540 0 0 {name=l168 sig_type=std_logic lab=vb2}
+N 1300 1570 1300 1590 {lab=mid_n}
+C {devices/lab_pin.sym} 1300 1590 0 1 {name=l169 sig_type=std_logic lab=mid_n}
+N 1300 1540 1320 1540 {lab=gnd}
+C {devices/lab_pin.sym} 1320 1540 0 1 {name=l170 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 1540 0 0 {name=qcas_n_3 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 1510 1620 1490 {lab=c_n}
+C {devices/lab_pin.sym} 1620 1490 0 1 {name=l171 sig_type=std_logic lab=c_n}
+N 1580 1540 1560 1540 {lab=vb2}
+C {devices/lab_pin.sym} 1560 1540 0 0 {name=l172 sig_type=std_logic lab=vb2}
+N 1620 1570 1620 1590 {lab=mid_n}
+C {devices/lab_pin.sym} 1620 1590 0 1 {name=l173 sig_type=std_logic lab=mid_n}
+N 1620 1540 1640 1540 {lab=gnd}
+C {devices/lab_pin.sym} 1640 1540 0 1 {name=l174 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 1760 0 0 {name=qcas_n_4 model=npn13G2 spiceprefix=X Nx=1}
+N 20 1730 20 1710 {lab=c_n}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l175 sig_type=std_logic lab=c_n}
+N -20 1760 -40 1760 {lab=vb2}
+C {devices/lab_pin.sym} -40 1760 0 0 {name=l176 sig_type=std_logic lab=vb2}
+N 20 1790 20 1810 {lab=mid_n}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l177 sig_type=std_logic lab=mid_n}
+N 20 1760 40 1760 {lab=gnd}
+C {devices/lab_pin.sym} 40 1760 0 1 {name=l178 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 1760 0 0 {name=qcas_n_5 model=npn13G2 spiceprefix=X Nx=1}
+N 340 1730 340 1710 {lab=c_n}
+C {devices/lab_pin.sym} 340 1710 0 1 {name=l179 sig_type=std_logic lab=c_n}
+N 300 1760 280 1760 {lab=vb2}
+C {devices/lab_pin.sym} 280 1760 0 0 {name=l180 sig_type=std_logic lab=vb2}
+N 340 1790 340 1810 {lab=mid_n}
+C {devices/lab_pin.sym} 340 1810 0 1 {name=l181 sig_type=std_logic lab=mid_n}
+N 340 1760 360 1760 {lab=gnd}
+C {devices/lab_pin.sym} 360 1760 0 1 {name=l182 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 1760 0 0 {name=qcas_n_6 model=npn13G2 spiceprefix=X Nx=1}
+N 660 1730 660 1710 {lab=c_n}
+C {devices/lab_pin.sym} 660 1710 0 1 {name=l183 sig_type=std_logic lab=c_n}
+N 620 1760 600 1760 {lab=vb2}
+C {devices/lab_pin.sym} 600 1760 0 0 {name=l184 sig_type=std_logic lab=vb2}
+N 660 1790 660 1810 {lab=mid_n}
+C {devices/lab_pin.sym} 660 1810 0 1 {name=l185 sig_type=std_logic lab=mid_n}
+N 660 1760 680 1760 {lab=gnd}
+C {devices/lab_pin.sym} 680 1760 0 1 {name=l186 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 1760 0 0 {name=qcas_n_7 model=npn13G2 spiceprefix=X Nx=1}
+N 980 1730 980 1710 {lab=c_n}
+C {devices/lab_pin.sym} 980 1710 0 1 {name=l187 sig_type=std_logic lab=c_n}
+N 940 1760 920 1760 {lab=vb2}
+C {devices/lab_pin.sym} 920 1760 0 0 {name=l188 sig_type=std_logic lab=vb2}
+N 980 1790 980 1810 {lab=mid_n}
+C {devices/lab_pin.sym} 980 1810 0 1 {name=l189 sig_type=std_logic lab=mid_n}
+N 980 1760 1000 1760 {lab=gnd}
+C {devices/lab_pin.sym} 1000 1760 0 1 {name=l190 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 1760 0 0 {name=qcas_n_8 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 1730 1300 1710 {lab=c_n}
+C {devices/lab_pin.sym} 1300 1710 0 1 {name=l191 sig_type=std_logic lab=c_n}
+N 1260 1760 1240 1760 {lab=vb2}
+C {devices/lab_pin.sym} 1240 1760 0 0 {name=l192 sig_type=std_logic lab=vb2}
+N 1300 1790 1300 1810 {lab=mid_n}
+C {devices/lab_pin.sym} 1300 1810 0 1 {name=l193 sig_type=std_logic lab=mid_n}
+N 1300 1760 1320 1760 {lab=gnd}
+C {devices/lab_pin.sym} 1320 1760 0 1 {name=l194 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1600 1760 0 0 {name=cb_n model=cap_cmim spiceprefix=X w=20 l=20 m=1}
+N 1600 1730 1600 1710 {lab=vb2}
+C {devices/lab_pin.sym} 1600 1710 0 1 {name=l195 sig_type=std_logic lab=vb2}
+N 1600 1790 1600 1810 {lab=gnd}
+C {devices/lab_pin.sym} 1600 1810 0 1 {name=l196 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=rl_n model=rppd spiceprefix=X b=0 w=10 l=5.2 m=1 body=gnd}
+N 0 1950 0 1930 {lab=vcc}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=l197 sig_type=std_logic lab=vcc}
+N 0 2010 0 2030 {lab=c_n}
+C {devices/lab_pin.sym} 0 2030 0 1 {name=l198 sig_type=std_logic lab=c_n}
+C {sg13g2_pr/cap_cmim.sym} 320 1980 0 0 {name=cout_n model=cap_cmim spiceprefix=X w=52 l=52 m=1}
+N 320 1950 320 1930 {lab=c_n}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l199 sig_type=std_logic lab=c_n}
+N 320 2010 320 2030 {lab=outn}
+C {devices/lab_pin.sym} 320 2030 0 1 {name=l200 sig_type=std_logic lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 640 1980 0 0 {name=csup model=cap_cmim spiceprefix=X w=40 l=40 m=1}
+N 640 1950 640 1930 {lab=vcc}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=l201 sig_type=std_logic lab=vcc}
+N 640 2010 640 2030 {lab=gnd}
+C {devices/lab_pin.sym} 640 2030 0 1 {name=l202 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 1980 0 0 {name=qdum_1 model=npn13G2 spiceprefix=X Nx=1}
+N 980 1950 980 1930 {lab=gnd}
+C {devices/lab_pin.sym} 980 1930 0 1 {name=l203 sig_type=std_logic lab=gnd}
+N 940 1980 920 1980 {lab=gnd}
+C {devices/lab_pin.sym} 920 1980 0 0 {name=l204 sig_type=std_logic lab=gnd}
+N 980 2010 980 2030 {lab=gnd}
+C {devices/lab_pin.sym} 980 2030 0 1 {name=l205 sig_type=std_logic lab=gnd}
+N 980 1980 1000 1980 {lab=gnd}
+C {devices/lab_pin.sym} 1000 1980 0 1 {name=l206 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 1980 0 0 {name=qdum_2 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 1950 1300 1930 {lab=gnd}
+C {devices/lab_pin.sym} 1300 1930 0 1 {name=l207 sig_type=std_logic lab=gnd}
+N 1260 1980 1240 1980 {lab=gnd}
+C {devices/lab_pin.sym} 1240 1980 0 0 {name=l208 sig_type=std_logic lab=gnd}
+N 1300 2010 1300 2030 {lab=gnd}
+C {devices/lab_pin.sym} 1300 2030 0 1 {name=l209 sig_type=std_logic lab=gnd}
+N 1300 1980 1320 1980 {lab=gnd}
+C {devices/lab_pin.sym} 1320 1980 0 1 {name=l210 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 1980 0 0 {name=qdum_3 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 1950 1620 1930 {lab=gnd}
+C {devices/lab_pin.sym} 1620 1930 0 1 {name=l211 sig_type=std_logic lab=gnd}
+N 1580 1980 1560 1980 {lab=gnd}
+C {devices/lab_pin.sym} 1560 1980 0 0 {name=l212 sig_type=std_logic lab=gnd}
+N 1620 2010 1620 2030 {lab=gnd}
+C {devices/lab_pin.sym} 1620 2030 0 1 {name=l213 sig_type=std_logic lab=gnd}
+N 1620 1980 1640 1980 {lab=gnd}
+C {devices/lab_pin.sym} 1640 1980 0 1 {name=l214 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 2200 0 0 {name=qdum_4 model=npn13G2 spiceprefix=X Nx=1}
+N 20 2170 20 2150 {lab=gnd}
+C {devices/lab_pin.sym} 20 2150 0 1 {name=l215 sig_type=std_logic lab=gnd}
+N -20 2200 -40 2200 {lab=gnd}
+C {devices/lab_pin.sym} -40 2200 0 0 {name=l216 sig_type=std_logic lab=gnd}
+N 20 2230 20 2250 {lab=gnd}
+C {devices/lab_pin.sym} 20 2250 0 1 {name=l217 sig_type=std_logic lab=gnd}
+N 20 2200 40 2200 {lab=gnd}
+C {devices/lab_pin.sym} 40 2200 0 1 {name=l218 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 2200 0 0 {name=qdum_5 model=npn13G2 spiceprefix=X Nx=1}
+N 340 2170 340 2150 {lab=gnd}
+C {devices/lab_pin.sym} 340 2150 0 1 {name=l219 sig_type=std_logic lab=gnd}
+N 300 2200 280 2200 {lab=gnd}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l220 sig_type=std_logic lab=gnd}
+N 340 2230 340 2250 {lab=gnd}
+C {devices/lab_pin.sym} 340 2250 0 1 {name=l221 sig_type=std_logic lab=gnd}
+N 340 2200 360 2200 {lab=gnd}
+C {devices/lab_pin.sym} 360 2200 0 1 {name=l222 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 2200 0 0 {name=qdum_6 model=npn13G2 spiceprefix=X Nx=1}
+N 660 2170 660 2150 {lab=gnd}
+C {devices/lab_pin.sym} 660 2150 0 1 {name=l223 sig_type=std_logic lab=gnd}
+N 620 2200 600 2200 {lab=gnd}
+C {devices/lab_pin.sym} 600 2200 0 0 {name=l224 sig_type=std_logic lab=gnd}
+N 660 2230 660 2250 {lab=gnd}
+C {devices/lab_pin.sym} 660 2250 0 1 {name=l225 sig_type=std_logic lab=gnd}
+N 660 2200 680 2200 {lab=gnd}
+C {devices/lab_pin.sym} 680 2200 0 1 {name=l226 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 2200 0 0 {name=qdum_7 model=npn13G2 spiceprefix=X Nx=1}
+N 980 2170 980 2150 {lab=gnd}
+C {devices/lab_pin.sym} 980 2150 0 1 {name=l227 sig_type=std_logic lab=gnd}
+N 940 2200 920 2200 {lab=gnd}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l228 sig_type=std_logic lab=gnd}
+N 980 2230 980 2250 {lab=gnd}
+C {devices/lab_pin.sym} 980 2250 0 1 {name=l229 sig_type=std_logic lab=gnd}
+N 980 2200 1000 2200 {lab=gnd}
+C {devices/lab_pin.sym} 1000 2200 0 1 {name=l230 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1280 2200 0 0 {name=qdum_8 model=npn13G2 spiceprefix=X Nx=1}
+N 1300 2170 1300 2150 {lab=gnd}
+C {devices/lab_pin.sym} 1300 2150 0 1 {name=l231 sig_type=std_logic lab=gnd}
+N 1260 2200 1240 2200 {lab=gnd}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=l232 sig_type=std_logic lab=gnd}
+N 1300 2230 1300 2250 {lab=gnd}
+C {devices/lab_pin.sym} 1300 2250 0 1 {name=l233 sig_type=std_logic lab=gnd}
+N 1300 2200 1320 2200 {lab=gnd}
+C {devices/lab_pin.sym} 1320 2200 0 1 {name=l234 sig_type=std_logic lab=gnd}
+C {ppa_bias.sym} 1600 2200 0 0 {name=xbias}
+N 1500 2200 1480 2200 {lab=vcc}
+C {devices/lab_pin.sym} 1480 2200 0 0 {name=l235 sig_type=std_logic lab=vcc}
+N 1700 2200 1720 2200 {lab=gnd}
+C {devices/lab_pin.sym} 1720 2200 0 1 {name=l236 sig_type=std_logic lab=gnd}
+N 1500 2220 1480 2220 {lab=vb1}
+C {devices/lab_pin.sym} 1480 2220 0 0 {name=l237 sig_type=std_logic lab=vb1}
+N 1700 2220 1720 2220 {lab=vb2}
+C {devices/lab_pin.sym} 1720 2220 0 1 {name=l238 sig_type=std_logic lab=vb2}

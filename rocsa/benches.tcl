@@ -1,0 +1,314 @@
+namespace eval rocsa::benches {
+    variable benches {dc sparam}
+    variable figures {
+        dc {icc_ma}
+        sparam {
+            gain_db mu_min mu_cm_min mu_wide_min gain_ripple_db gain_ripple_6e_db
+            s11_db imbalance_db phase_imbalance_deg
+        }
+    }
+    variable titles {
+        dc "* ppa5g quiescent supply current"
+        sparam "* ppa5g mixed-mode s-parameters and stability"
+    }
+
+    # band plan of the driver, in Hz
+    variable plan {
+        centre 5.5e9
+        band {5150e6 5895e6}
+        band_6e {5150e6 7125e6}
+        stability {1e9 20e9}
+        wide {1e6 100e9}
+        per_decade 100
+        stability_step 100e6
+    }
+
+    # netlist of the schematic step, relative to benches/
+    variable netlist ../build/netlist/ppa5g.spice
+    variable ports {inp inn outp outn vcc gnd}
+    variable grid_limit 4001
+}
+
+proc rocsa::benches::hertz {value} {
+    return [format %.0f $value]
+}
+
+proc rocsa::benches::gcd {a b} {
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+# linear grid that holds every band edge exactly
+proc rocsa::benches::band_grid {} {
+    variable plan
+    variable grid_limit
+    set edges [list {*}[dict get $plan band] {*}[dict get $plan band_6e]]
+    set edges [lmap edge $edges {expr {wide(round($edge))}}]
+    set start [tcl::mathfunc::min {*}$edges]
+    set stop [tcl::mathfunc::max {*}$edges]
+    set step 0
+    foreach edge $edges {
+        set step [gcd $step [expr {$edge - $start}]]
+    }
+    if {$step <= 0} {
+        rocsa::fail "the band plan has no width"
+    }
+    set points [expr {($stop - $start) / $step + 1}]
+    if {$points > $grid_limit} {
+        rocsa::fail "band grid of $points points exceeds $grid_limit"
+    }
+    return [list $points $start $stop]
+}
+
+proc rocsa::benches::stability_grid {} {
+    variable plan
+    variable grid_limit
+    lassign [dict get $plan stability] low high
+    set step [dict get $plan stability_step]
+    set intervals [expr {($high - $low) / $step}]
+    if {abs($intervals - round($intervals)) > 1e-9} {
+        rocsa::fail "stability step [hertz $step] does not divide [hertz $low] to [hertz $high]"
+    }
+    set points [expr {int(round($intervals)) + 1}]
+    if {$points > $grid_limit} {
+        rocsa::fail "stability grid of $points points exceeds $grid_limit"
+    }
+    return [list $points [hertz $low] [hertz $high]]
+}
+
+# deck text
+
+proc rocsa::benches::header {bench setup} {
+    variable titles
+    set lines [list [dict get $titles $bench]]
+    lappend lines "* model and netlist lines serve standalone runs and are replaced under sign-off"
+    lappend lines {*}[dict get $setup libs]
+    if {[dict get $setup netlist] ne ""} {
+        lappend lines ".include [dict get $setup netlist]"
+    }
+    # sign-off keeps a deck's own .temp and lets it override the corner, so only run folders get one
+    if {[dict exists $setup temp]} {
+        lappend lines ".temp [dict get $setup temp]"
+    }
+    lappend lines ".param vdd=[dict get $setup vdd]" ""
+    lappend lines "xdut inp inn outp outn vcc 0 ppa5g" "vcc vcc 0 {vdd}" ""
+    return $lines
+}
+
+proc rocsa::benches::deck {bench setup} {
+    variable benches
+    if {$bench ni $benches} {
+        rocsa::fail "unknown bench '$bench' (benches are [join $benches {, }])"
+    }
+    foreach key {libs netlist vdd} {
+        if {![dict exists $setup $key]} {
+            rocsa::fail "bench $bench: no $key given"
+        }
+    }
+    set lines [concat [header $bench $setup] [${bench}_body]]
+    return [join $lines \n]\n
+}
+
+proc rocsa::benches::dc_body {} {
+    return {
+        "* 50 ohm halves at both ports"
+        "rinp inp 0 50"
+        "rinn inn 0 50"
+        "routp outp 0 50"
+        "routn outn 0 50"
+        ""
+        ".control"
+        "op"
+        "let icc_ma = -1000*i(vcc)"
+        "print icc_ma"
+        ".endc"
+        ".end"
+    }
+}
+
+# mixed-mode two-ports from the four single-ended ports (1 inp, 2 inn, 3 outp, 4 outn)
+proc rocsa::benches::mixed_mode {} {
+    set lines {}
+    foreach {mode sign} {dd - cc +} {
+        foreach {row column} {1 1 1 2 2 1 2 2} {
+            set i [expr {2*$row - 1}]
+            set j [expr {2*$column - 1}]
+            set p [expr {$i + 1}]
+            set q [expr {$j + 1}]
+            lappend lines "let ${mode}${row}${column} = (s_${i}_${j} $sign s_${i}_${q} $sign s_${p}_${j} + s_${p}_${q})/2"
+        }
+    }
+    return $lines
+}
+
+# mu and mu-prime of one mode (Edwards and Sinsky)
+proc rocsa::benches::mu {mode} {
+    set m $mode
+    return [list \
+        "let delta_$m = ${m}11*${m}22 - ${m}12*${m}21" \
+        "let loop_$m = mag(${m}12*${m}21)" \
+        "let mu_$m = (1 - mag(${m}11)*mag(${m}11))/(mag(${m}22 - delta_$m*conj(${m}11)) + loop_$m)" \
+        "let mup_$m = (1 - mag(${m}22)*mag(${m}22))/(mag(${m}11 - delta_$m*conj(${m}22)) + loop_$m)"]
+}
+
+# scalar least and greatest over a masked vector, and of two scalars
+proc rocsa::benches::masked {function vector mask} {
+    set far [expr {$function eq "vecmin" ? "1e30" : "-1e30"}]
+    return "$function($vector*$mask + $far*(1 - $mask))"
+}
+
+proc rocsa::benches::least {name args} {
+    set lines [list "let $name = [lindex $args 0]"]
+    foreach other [lrange $args 1 end] {
+        lappend lines "let $name = $name - ($name - $other)*($name gt $other)"
+    }
+    return $lines
+}
+
+proc rocsa::benches::sparam_body {} {
+    variable plan
+    lassign [dict get $plan wide] wide_low wide_high
+    lassign [dict get $plan stability] low high
+    set per_decade [dict get $plan per_decade]
+    set inside "(f ge [expr {$low*(1 - 1e-9)}])*(f le [expr {$high*(1 + 1e-9)}])"
+    lassign [band_grid] band_points band_start band_stop
+    lassign [dict get $plan band] band_low band_high
+    set in_band "(f ge [expr {$band_low*(1 - 1e-9)}])*(f le [expr {$band_high*(1 + 1e-9)}])"
+    set centre [hertz [dict get $plan centre]]
+
+    set lines {
+        "* four 50 ohm ports: 1 inp, 2 inn, 3 outp, 4 outn"
+        "vp1 inp 0 dc 0 ac 1 portnum 1 z0 50"
+        "vp2 inn 0 dc 0 ac 1 portnum 2 z0 50"
+        "vp3 outp 0 dc 0 ac 1 portnum 3 z0 50"
+        "vp4 outn 0 dc 0 ac 1 portnum 4 z0 50"
+        ""
+        ".control"
+        "unset units"
+        ""
+    }
+
+    lappend lines "* wide sweep" "sp dec $per_decade [hertz $wide_low] [hertz $wide_high]"
+    lappend lines "let f = real(frequency)"
+    lappend lines {*}[mixed_mode] {*}[mu dd] {*}[mu cc]
+    lappend lines "let inside = $inside"
+    foreach m {dd cc} {
+        lappend lines {*}[least wide_$m "vecmin(mu_$m)" "vecmin(mup_$m)"]
+        lappend lines {*}[least stable_$m [masked vecmin mu_$m inside] [masked vecmin mup_$m inside]]
+    }
+    lappend lines "set wide = \$curplot" ""
+
+    # the decade grid misses 20 GHz, so a linear sweep adds both edges
+    lappend lines "* stability range" "sp lin {*}[stability_grid]"
+    lappend lines {*}[mixed_mode] {*}[mu dd] {*}[mu cc]
+    lappend lines {*}[least mu_min "vecmin(mu_dd)" "vecmin(mup_dd)" "{\$wide}.stable_dd"]
+    lappend lines {*}[least mu_cm_min "vecmin(mu_cc)" "vecmin(mup_cc)" "{\$wide}.stable_cc"]
+    lappend lines {*}[least mu_wide_min mu_min mu_cm_min "{\$wide}.wide_dd" "{\$wide}.wide_cc"]
+    lappend lines "print mu_min" "print mu_cm_min" "print mu_wide_min" ""
+
+    lappend lines "* wi-fi bands" "sp lin $band_points $band_start $band_stop"
+    lappend lines "let f = real(frequency)"
+    lappend lines {*}[mixed_mode]
+    lappend lines "let gain = db(dd21)" "let match = db(dd11)" "let in_band = $in_band"
+    lappend lines "let gain_ripple_db = [masked vecmax gain in_band] - [masked vecmin gain in_band]"
+    lappend lines "let gain_ripple_6e_db = vecmax(gain) - vecmin(gain)"
+    lappend lines "let s11_db = [masked vecmax match in_band]"
+    lappend lines "print gain_ripple_db" "print gain_ripple_6e_db" "print s11_db" ""
+
+    # outp and outn under differential drive; the phase is taken from -outp/outn so that it sits near 0
+    lappend lines "* centre" "sp lin 1 $centre $centre"
+    lappend lines {*}[mixed_mode]
+    lappend lines "let gain_db = db(dd21)"
+    lappend lines "let outp = s_3_1 - s_3_2" "let outn = s_4_1 - s_4_2"
+    lappend lines "let imbalance_db = db(outp/outn)"
+    lappend lines "let phase_imbalance_deg = ph(-outp/outn)*180/pi"
+    lappend lines "print gain_db" "print imbalance_db" "print phase_imbalance_deg"
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# standalone run
+
+proc rocsa::benches::names {bench} {
+    variable figures
+    if {![dict exists $figures $bench]} {
+        rocsa::fail "unknown bench '$bench'"
+    }
+    return [dict get $figures $bench]
+}
+
+# one deck text run in a fresh folder, its figures parsed
+proc rocsa::benches::run_deck {bench folder_name text} {
+    set names [names $bench]
+    set folder [rocsa::run_folder $folder_name]
+    rocsa::write_text [file join $folder $bench.spice] $text
+    set output [rocsa::ngspice $folder $bench.spice]
+    return [rocsa::figures $output $names $folder]
+}
+
+proc rocsa::benches::setup {corner netlist} {
+    foreach key {name vdd temp} {
+        if {![dict exists $corner $key]} {
+            rocsa::fail "corner has no $key: $corner"
+        }
+    }
+    return [dict create \
+        libs [rocsa::corner_libs $corner] \
+        netlist $netlist \
+        temp [dict get $corner temp] \
+        vdd [dict get $corner vdd]]
+}
+
+proc rocsa::benches::run {bench netlist corner {folder_name ""}} {
+    names $bench
+    if {![file isfile $netlist]} {
+        rocsa::fail "netlist missing: $netlist"
+    }
+    set netlist [file normalize $netlist]
+    if {$folder_name eq ""} {
+        set folder_name bench_${bench}_[dict get $corner name]
+    }
+    set text [deck $bench [setup $corner $netlist]]
+    return [run_deck $bench $folder_name $text]
+}
+
+# the decks under benches/, at the typical corner of the locked limits
+proc rocsa::benches::write {{netlist ""}} {
+    variable benches
+    if {$netlist eq ""} {
+        set netlist $rocsa::benches::netlist
+    }
+    set corner [rocsa::limits::corner [rocsa::limits::locked] typical]
+    set setup [setup $corner $netlist]
+    dict unset setup temp
+    set written {}
+    foreach bench $benches {
+        lappend written [rocsa::write_text [rocsa::path benches $bench.spice] [deck $bench $setup]]
+    }
+    return $written
+}
+
+proc rocsa::benches::main {args} {
+    set netlist ""
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -- $option {
+            --netlist {
+                if {[llength $args] == 0} {
+                    rocsa::fail "--netlist needs a path"
+                }
+                set args [lassign $args netlist]
+            }
+            default {
+                rocsa::fail "unknown option '$option' (usage: rocsa benches ?--netlist PATH?)"
+            }
+        }
+    }
+    foreach path [write $netlist] {
+        puts "wrote [file join benches [file tail $path]]"
+    }
+}
+
+rocsa::command benches rocsa::benches::main "write benches/*.spice"
