@@ -228,7 +228,7 @@ proc rocsa::schematic::check_cycle {cells cell path} {
 
 proc rocsa::schematic::header {} {
     variable version
-    return "v {$version}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    return "v {$version}\nG {}\nK {}\nV {}\nS {}\nE {}\nT {written by rocsa schematic from design/ppa5g/sizing.tcl; rerun it, never edit} -300 -200 0 0 0.3 0.3 {}\n"
 }
 
 proc rocsa::schematic::number {value} {

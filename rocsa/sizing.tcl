@@ -83,23 +83,3 @@ proc rocsa::sizing::check {sizing origin} {
         }
     }
 }
-
-# nominal resistance of a kit resistor from the kit's model formulas, in ohms
-proc rocsa::sizing::ohms {resistor {sheet ""}} {
-    set w [expr {[dict get $resistor w] * 1e-6}]
-    set l [expr {[dict get $resistor l] * 1e-6}]
-    switch -- [dict get $resistor kind] {
-        rsil {
-            if {$sheet eq ""} {set sheet 7.0}
-            return [expr {9e-6 / $w + $sheet * $l / ($w + 1e-8)}]
-        }
-        rppd {
-            if {$sheet eq ""} {set sheet 260.0}
-            return [expr {70e-6 / $w + $sheet * $l / ($w + 6e-9)}]
-        }
-        rhigh {
-            if {$sheet eq ""} {set sheet 1360.0}
-            return [expr {$sheet * $l / $w}]
-        }
-    }
-}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {written by rocsa schematic from design/ppa5g/sizing.tcl; rerun it, never edit} -300 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=gnd}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=vb1}
