@@ -14,14 +14,42 @@ proc rocsa::circuit::npns {prefix count c b e} {
     return $devices
 }
 
+# unit devices with an emitter resistor each, so that no emitter bus adds to the degeneration
+proc rocsa::circuit::degenerated {prefix count c b resistor_name value} {
+    set devices {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set emitter ${prefix}_e$index
+        lappend devices [npn ${prefix}_$index $c $b $emitter]
+        lappend devices [resistor ${resistor_name}_$index $value $emitter gnd]
+    }
+    return $devices
+}
+
+# sizing lengths are in micrometres; the kit's symbols pass sizes to the models in metres
+proc rocsa::circuit::micrometres {value} {
+    return [list w [dict get $value w]u l [dict get $value l]u]
+}
+
 proc rocsa::circuit::resistor {name value p m} {
-    set params [list w [dict get $value w] l [dict get $value l]]
+    set params [micrometres $value]
     return [list name $name kind [dict get $value kind] pins [list P $p M $m] params $params]
 }
 
+# the kit's cmim stops at 30 um a side, so a larger capacitor is several equal units in parallel
 proc rocsa::circuit::cap {name value top bottom} {
-    set params [list w [dict get $value w] l [dict get $value l]]
-    return [list name $name kind cap_cmim pins [list c0 $top c1 $bottom] params $params]
+    set params [micrometres $value]
+    set units 1
+    if {[dict exists $value units]} {
+        set units [dict get $value units]
+    }
+    if {$units == 1} {
+        return [list [list name $name kind cap_cmim pins [list c0 $top c1 $bottom] params $params]]
+    }
+    set devices {}
+    for {set index 1} {$index <= $units} {incr index} {
+        lappend devices [list name ${name}_$index kind cap_cmim pins [list c0 $top c1 $bottom] params $params]
+    }
+    return $devices
 }
 
 proc rocsa::circuit::pmos {name d g} {
@@ -41,16 +69,15 @@ proc rocsa::circuit::pmoss {prefix count d g} {
 proc rocsa::circuit::driver {sizing} {
     set devices {}
     foreach half {p n} {
-        lappend devices [cap cin_$half [dict get $sizing coupling_cap] in$half b_$half]
+        lappend devices {*}[cap cin_$half [dict get $sizing coupling_cap] in$half b_$half]
         lappend devices [resistor rt_$half [dict get $sizing termination] b_$half vb1]
-        lappend devices {*}[npns qin_$half [dict get $sizing input_units] mid_$half b_$half e_$half]
-        lappend devices [resistor rdeg_$half [dict get $sizing degeneration] e_$half gnd]
+        lappend devices {*}[degenerated qin_$half [dict get $sizing input_units] mid_$half b_$half rdeg_$half [dict get $sizing degeneration]]
         lappend devices {*}[npns qcas_$half [dict get $sizing cascode_units] c_$half vb2 mid_$half]
-        lappend devices [cap cb_$half [dict get $sizing cascode_base_cap] vb2 gnd]
+        lappend devices {*}[cap cb_$half [dict get $sizing cascode_base_cap] vb2 gnd]
         lappend devices [resistor rl_$half [dict get $sizing load] vcc c_$half]
-        lappend devices [cap cout_$half [dict get $sizing coupling_cap] c_$half out$half]
+        lappend devices {*}[cap cout_$half [dict get $sizing coupling_cap] c_$half out$half]
     }
-    lappend devices [cap csup [dict get $sizing supply_cap] vcc gnd]
+    lappend devices {*}[cap csup [dict get $sizing supply_cap] vcc gnd]
 
     # dummies at the row ends: two input rows and two cascode rows
     set dummies [expr {2 * [dict get $sizing input_dummies] + 2 * [dict get $sizing cascode_dummies]}]
@@ -63,11 +90,11 @@ proc rocsa::circuit::driver {sizing} {
 proc rocsa::circuit::bias {sizing} {
     variable mirror_params
     set mirror [dict get $sizing mirror]
-    set mirror_params [list w [dict get $mirror w] l [dict get $mirror l] ng 1]
+    set mirror_params [concat [micrometres $mirror] {ng 1}]
     set devices {}
 
     # delta-VBE core with its start-up resistor
-    lappend devices [pmos mp1 pg pg] [pmos mp2 ya pg]
+    lappend devices [pmos mp1 pg pg] {*}[pmoss mp2 [dict get $sizing core_mirror_units] ya pg]
     lappend devices {*}[npns qd1 [dict get $sizing level_shift_units] pg pg xb]
     lappend devices {*}[npns qb [dict get $sizing core_large_units] xb nb r1]
     lappend devices [resistor r1 [dict get $sizing reference] r1 gnd]
@@ -79,20 +106,20 @@ proc rocsa::circuit::bias {sizing} {
     set replica [dict get $sizing replica_units]
     lappend devices {*}[pmoss mp3 [dict get $sizing replica_mirror_units] x pg]
     lappend devices {*}[npns qrc $replica x vb2 y]
-    lappend devices {*}[npns qr $replica y vb1r er]
-    lappend devices [resistor rrdeg [dict get $sizing replica_degeneration] er gnd]
+    lappend devices {*}[degenerated qr $replica y vb1r rrdeg [dict get $sizing degeneration]]
     lappend devices [resistor rrb [dict get $sizing replica_base] vb1 vb1r]
-    lappend devices [cap crep [dict get $sizing replica_cap] x gnd]
+    lappend devices {*}[cap crep [dict get $sizing replica_cap] x xz]
+    lappend devices [resistor rz [dict get $sizing replica_zero] xz gnd]
     lappend devices [npn qdh vcc vcc hc] [npn qh hc x vb1]
     lappend devices {*}[npns qsink [dict get $sizing buffer_sink_units] vb1 nb gnd]
-    lappend devices [cap cvb1 [dict get $sizing input_bias_cap] vb1 gnd]
+    lappend devices {*}[cap cvb1 [dict get $sizing input_bias_cap] vb1 gnd]
 
     # cascode base shunt regulator
     lappend devices {*}[pmoss mp4 [dict get $sizing cascode_mirror_units] vb2 pg]
     lappend devices [resistor r2 [dict get $sizing cascode_drop] vb2 t]
     lappend devices {*}[npns qi5 [dict get $sizing cascode_sink_units] t nb gnd]
     lappend devices [npn qds vb2 vb2 sc] [npn qs sc t gnd]
-    lappend devices [cap cvb2 [dict get $sizing cascode_bias_cap] vb2 gnd]
+    lappend devices {*}[cap cvb2 [dict get $sizing cascode_bias_cap] vb2 gnd]
     return [list ports {vcc gnd vb1 vb2} devices $devices]
 }
 

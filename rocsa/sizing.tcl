@@ -2,11 +2,11 @@ namespace eval rocsa::sizing {
     # every name a sizing file must set, and whether it is a count or a device
     variable counts {
         input_units cascode_units input_dummies cascode_dummies core_small_units core_large_units
-        level_shift_units replica_units replica_mirror_units buffer_sink_units
+        level_shift_units core_mirror_units replica_units replica_mirror_units buffer_sink_units
         cascode_mirror_units cascode_sink_units
     }
     variable resistors {
-        degeneration termination load reference startup replica_degeneration replica_base cascode_drop
+        degeneration termination load reference startup replica_base replica_zero cascode_drop
     }
     variable capacitors {
         coupling_cap cascode_base_cap supply_cap replica_cap input_bias_cap cascode_bias_cap
@@ -63,6 +63,17 @@ proc rocsa::sizing::check {sizing origin} {
         foreach key {w l} {
             if {![dict exists $value $key] || ![positive [dict get $value $key]]} {
                 rocsa::fail "$origin: $name has no positive $key"
+            }
+        }
+    }
+    foreach name $capacitors {
+        set value [dict get $sizing $name]
+        if {[dict exists $value units] && (![string is integer -strict [dict get $value units]] || [dict get $value units] < 1)} {
+            rocsa::fail "$origin: $name has a unit count that is not one or more"
+        }
+        foreach key {w l} {
+            if {[dict get $value $key] > 30} {
+                rocsa::fail "$origin: $name is [dict get $value $key] um in $key, past the 30 um of one cmim"
             }
         }
     }

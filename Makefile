@@ -1,0 +1,31 @@
+ROCSA := tclsh bin/rocsa
+
+.PHONY: all schematic benches layout test tcltest signoff clean
+
+all: schematic benches layout
+
+schematic:
+	$(ROCSA) schematic
+
+benches: schematic
+	$(ROCSA) benches
+
+layout: schematic
+	$(ROCSA) layout
+
+# the sign-off runs even when a Tcl test fails, so that one run shows both
+test:
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run signoff/ppa5g.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/ppa5g.toml
+
+clean:
+	rm -rf build

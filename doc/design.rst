@@ -1,0 +1,81 @@
+ppa5g driver
+============
+
+``ppa5g`` is the 5 GHz Wi-Fi driver that feeds a differential cascode PA on IHP SG13G2. It is a
+pseudo-differential npn13G2 cascode with no tail source, so a half that cuts off at large drive
+lets the other half carry more current. Every port is AC coupled by cmim capacitors, and the
+input is terminated in 100 ohm differential by two rppd resistors to the input bias node
+``vb1``. The bias cell ``ppa_bias`` is a subcell of ``ppa5g``.
+
+Ports
+-----
+
+===========  =========  =====================================================
+port         direction  function
+===========  =========  =====================================================
+inp, inn     input      differential RF input, 100 ohm differential termination
+outp, outn   output     differential RF output into 100 ohm differential
+vcc          supply     2.5 V
+gnd          supply     ground and substrate
+===========  =========  =====================================================
+
+Driver
+------
+
+Each half has 18 unit input devices (npn13G2, Nx = 1) in parallel, each with its own rsil
+emitter resistor of 37.4 ohm, and 8 unit cascode devices whose bases sit on ``vb2``. The unit
+resistors add to 2.08 ohm per half. Splitting the degeneration per unit keeps the emitter
+wiring out of the degeneration and ballasts the units against self-heating. The collector load
+is an rppd resistor to vcc, and a cmim from ``vb2`` to gnd sits at each half's cascode bases.
+The input array and the cascode array are drawn in common-centroid rows with a dummy unit at
+each row end.
+
+Bias cell
+---------
+
+The reference is a delta-VBE core. Sixteen units (``qb``) with the rsil resistor ``r1`` in
+their emitter run against two diode units (``qa``) that a PMOS mirror feeds with four times the
+current, so the core current is VT ln(32) / R1, about 50 uA at typical. The factor of four in
+the mirror lengthens the delta-VBE to 90 mV, which cuts the share of unit HBT mismatch in the
+reference current from 3.6 % to 2.2 %. An rhigh resistor from vcc to the core's base node
+keeps the core out of its zero-current state. Diode-connected units in series with the mirror
+drains hold every PMOS within 1.5 V of its well.
+
+The input bias is a replica of two input units, each with its own 37.4 ohm emitter resistor
+and a cascode unit above it, fed with 16 times the core current from a PMOS mirror, so it runs
+at the current density of the input devices. An emitter follower copies the replica's collector
+node onto ``vb1``, which feeds the replica base through ``rrb`` and the input bases through
+the termination resistors. The loop is compensated at the replica collector by 3.6 pF in
+series with about 190 ohm (``crep``, ``rz``), which places a zero near the loop's unity gain
+and removes the ringing of ``vb1`` seen with a plain capacitor. ``vb1`` has 2.7 pF to gnd, which
+makes the common-mode input resistive at RF.
+
+The cascode base ``vb2`` is a shunt regulator. A PMOS mirror sources eight times the core
+current into ``vb2``, an rppd resistor ``r2`` carries a current set by ``qi5`` from ``vb2`` to the
+base of the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across ``r2``, near
+1.6 V. The shunt keeps about 0.2 mA in reserve for the cascode base current at large drive.
+
+Sizing
+------
+
+``design/ppa5g/sizing.tcl`` holds the starting sizing, which ``rocsa size`` replaces. The supply
+current is held at the fast models at 80 C, where the delta-VBE reference draws the most, with
+room for the bias cell's mismatch. The replica's own unit mismatch moves both halves the same
+way and is the largest term (about 0.7 mA of the 0.9 mA sigma at the fast models at 80 C).
+
+Figures
+-------
+
+Schematic figures from ``signoff sim signoff/ppa5g.toml dc --schematic`` and ``signoff sim
+signoff/ppa5g.toml sparam --schematic --samples 0`` on the sizing of this commit:
+
+============  ==========  ==========  ===========  ===========  ==============
+corner        icc (mA)    gain (dB)   mu diff.     mu common    s11 (dB)
+============  ==========  ==========  ===========  ===========  ==============
+typical       14.5        12.74       1.94         1.45         -14.4
+slow_hot      13.0        11.07       1.84         1.43         -13.8
+fast_cold     16.2        15.00       2.03         1.61         -14.5
+============  ==========  ==========  ===========  ===========  ==============
+
+With the fast models at 80 C the supply current is 17.2 mA, and the largest of 30 mismatch
+samples there is 19.3 mA. The figures after extraction are in the sign-off report.

@@ -1,0 +1,59 @@
+# Rocsa
+
+Rocsa (RF Output Cascode Sizing Assistant) designs the driver that feeds a differential cascode
+power amplifier on IHP SG13G2. Its first block is `ppa5g`, a 5 GHz Wi-Fi driver: a
+pseudo-differential npn13G2 cascode with per-unit rsil degeneration, rppd collector loads, cmim
+coupling at every port and a bias cell `ppa_bias` whose current is set by a delta-VBE core and
+an rsil resistor. The driver runs from 2.5 V into a 100 ohm differential load. The circuit is
+described in `doc/design.rst`.
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | input | differential RF input, 100 ohm differential termination |
+| outp, outn | output | differential RF output into 100 ohm differential |
+| vcc | supply | 2.5 V |
+| gnd | supply | ground and substrate |
+
+## Commands
+
+Two commands do all set-up and work, from the project root:
+
+    make         # every view of ppa5g from source: schematics, netlists, benches, GDS
+    make test    # the Tcl tests, then `signoff run signoff/ppa5g.toml`, then the pending list
+
+`bin/rocsa` is the tool itself (`tclsh bin/rocsa help`). Its steps read and write files, so each
+can be run alone:
+
+| command | writes |
+|---|---|
+| `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
+| `rocsa benches` | `benches/dc.spice`, `benches/sparam.spice` |
+| `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
+
+## Sign-off
+
+The sign-off is the machine's `signoff` command, configured in `signoff/ppa5g.toml`, which
+includes the locked limits `signoff/ppa5g.limits.toml`. It runs the kit's DRC and LVS, extracts
+parasitics, runs the benches on the extracted netlists at the three corners and in mismatch
+samples, and holds every figure against the specification. Only a last line of `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
+which `make test` prints, and no release is cut while that file holds a row.
+
+## Required tools
+
+Tcl 8.6 with tcllib, Python 3.11 or later (for `tomllib`), GNU make, ngspice 45, xschem 3.4,
+Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2
+kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. `.ci/run` installs the Debian packages and
+fails with the name of any tool that is missing from the PATH.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `bin/rocsa`, `rocsa/` | the tool |
+| `design/ppa5g/` | sizing, schematics and symbols (written by `rocsa schematic`) |
+| `layout/` | Magic Tcl layout scripts and the GDS post-step |
+| `benches/` | bench decks (written by `rocsa benches`) |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design description and design review |
+| `tests/` | Tcl tests; `tests/cases` holds the project's own inputs |

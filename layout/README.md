@@ -1,0 +1,143 @@
+# Layout device layer
+
+`devices.tcl` places the driver's devices in Magic and returns where their pins are, so that the
+cell scripts can draw and route whole cells. It is sourced by a Magic started in batch with the
+kit's rc file:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc script.tcl
+
+A script calls `layout::begin CELL`, places devices and wiring in micrometres, labels its ports and
+ends with `layout::finish CELL build/gds/CELL.gds`. The unit HBT is the kit's fixed `npn13G2` cell,
+read from `sg13g2_pr.gds` with `gds readonly true` so that it is written out exactly as the kit drew
+it. Every other device is a cell drawn once by the kit's Magic generator and named after its size
+(`rppd_w0p5_l7p5`, `pmos_w20_l1_ng2`, `cmim_w26_l26`), then placed as instances. `finish` writes the
+GDS and runs `resistor_layers.py` on it, which draws the resistor implants that Magic leaves out.
+
+Every placing procedure returns a dict of pins. A pin is a list `{layer x1 y1 x2 y2}` in
+micrometres in the top cell, with Magic's layer names: `metal1` to `metal5` for Metal1 to Metal5,
+`metal6` for TopMetal1 and `metal7` for TopMetal2. The key `outline` gives the device's footprint
+over its implants and wells. The wiring procedures take either Magic's or the kit's metal names
+(`Metal2`, `TopMetal1`, `m3`).
+
+## Procedures
+
+| procedure | returns |
+|---|---|
+| `begin cell` | reads the kit library once, then opens `cell` for editing |
+| `finish cell path` | writes the GDS of `cell` and its hierarchy, with the resistor implants |
+| `npn name x y ?orient?` | `C`, `B` (Metal1 strips), `E` (Metal2), `outline`; placed at its emitter centre |
+| `npn_row prefix x y count ?join? ?pitch?` | `units` (list of pin dicts), `C`, `B`, `E` bars, `outline` |
+| `npn_array prefix x y columns rows ?join? ?pitch?` | list of rows as `npn_row` returns them |
+| `npn_tie rows` | ptap ring over the array's outer substrate ring, as `tap_ring` returns it |
+| `pmos name x y w l ?ng? ?orient?` | `G` (Metal1), `D`, `S` (Metal2 bars), strips `D0`, `S1`, `D2` ..., `well`, `outline` |
+| `resistor kind name x y w l ?orient?` | `P` (top end), `M` (bottom end), both on Metal2, `outline` |
+| `resistor_chain kind name x y w l pieces ?orient?` | `P`, `M`, `outline` of a series chain |
+| `cmim name x y w l ?orient?` | `top` (TopMetal1), `bottom` (Metal5), `outline` |
+| `cmim_bank name x y w l columns rows ?bridge?` | `units`, `top`, `bottom`, `outline` of units in parallel |
+| `tap_ring kind x1 y1 x2 y2 ?width?` | `bottom`, `top`, `left`, `right` (Metal1), `outline` |
+| `nwell x1 y1 x2 y2` | the NWell box |
+| `rect layer x1 y1 x2 y2` | the painted box |
+| `via bottom top x1 y1 x2 y2` | a stack of vias between any two metals over the region |
+| `wire layer width {x y x y ...}` | the boxes of a rectilinear path |
+| `label text pin` | a port label on the pin's metal in the top cell |
+
+`orient` is one of `0`, `90` (clockwise), `180`, `270`, `h` (mirrored left to right) and `v`. In
+`npn_row`, `join` lists the terminals whose strips are joined across the row (default `{C B E}`).
+Collector and base bars are on Metal1 and the emitter bar on Metal2, so collector and base leave
+the row on Metal2 or above. `resistor` and `cmim` sizes are SPICE sizes in micrometres, and `kind`
+is `rsil`, `rppd` or `rhigh` (resistors) or `ptap` or `ntap` (rings).
+
+Example:
+
+    set rows [layout::npn_array q 0 0 2 1]
+    set tie [layout::npn_tie $rows]
+    set r1 [layout::resistor rsil r1 2.9 -7.5 6 0.5]
+    layout::wire metal2 0.6 [list 2.9 0 2.9 [lindex [layout::centre [dict get $r1 P]] 1]]
+    set r2 [layout::resistor_chain rhigh r2 14 0 0.5 115 5]
+    set m2 [layout::pmos m2 6 14 20 1 2]
+    set well [layout::tap_ring ntap -5.0 6.6 10.0 21.8 1.0]
+    set c2 [layout::cmim_bank c2 64 -10 26 26 2 2]
+    layout::via metal6 metal7 63 17.1 65 19.1
+    layout::label out [dict get $m2 D]
+
+## Devices
+
+Footprints are the `outline` boxes, width by height in micrometres.
+
+| device | footprint | notes |
+|---|---|---|
+| npn13G2 | 6.70 x 7.11 | pitch 5.8 by 6.21 in arrays |
+| sg13_lv_pmos w=10 l=1 ng=1 | 2.30 x 10.96 | pitch 1.9 in a row |
+| sg13_lv_pmos w=20 l=1 ng=2 | 3.68 x 10.96 | |
+| rsil 6 x 0.5 | 6.40 x 1.60 | |
+| rsil 0.86 x 0.5 | 1.26 x 1.60 | |
+| rsil 0.5 x 77 | 0.95 x 78.10 | straight, or 2.65 x 39.60 as two pieces |
+| rppd 10 x 1.65 | 10.40 x 2.91 | |
+| rppd 10 x 5.2 | 10.40 x 6.46 | |
+| rppd 0.5 x 1.2 | 0.90 x 2.46 | |
+| rppd 0.5 x 7.5 | 0.90 x 8.76 | |
+| rhigh 0.5 x 115 | 7.70 x 24.26 | five pieces of 23 |
+| cap_cmim 10 x 10 | 11.20 x 11.20 | |
+| cap_cmim 20 x 20 | 21.20 x 21.20 | |
+| cap_cmim 52 x 52 | 55.30 x 55.30 | four units of 26 x 26 |
+
+### HBT arrays
+
+Units in a row and rows in an array are placed 5.8 um and 6.21 um apart. At that pitch the
+substrate rings (Activ and pSD) of neighbouring kit cells coincide, and no unit reaches into another
+unit's TRANS window. The deck accepts rings that overlap down to 5.3 by 5.71 um, and LVS still
+matches there, but the neighbour's pSD then lies 0.5 um inside the window. Outlines may touch
+(6.7 by 7.11 um passes), but rings 0.2 um apart (a pitch of 6.5 um) fail Act.b. `npn_tie` puts a
+ptap ring with contacts on the array's outermost substrate ring, which passes the deck. A separate
+ptap ring must keep its Activ 0.05 um outside the outline, and one that covers the outline in part
+fails npnG2.c.
+
+### PMOS
+
+The generator's `w` is the width of one finger, so `pmos` takes the SPICE `w` (total) and `ng`
+and draws `ng` fingers of `w/ng`. Magic extracts each finger as its own device and LVS merges them,
+so a device of `ng` fingers matches `ng` schematic units of `w/ng` in parallel, or one line with
+the total `w` and `ng`, or `m = ng`. Gates are contacted on top only and joined on Metal1. Drains
+are joined on a Metal2 bar below the device and sources on a Metal2 bar above the gate. The
+device's own NWell reaches 0.31 um past its Activ, and the body is tied by an `ntap` ring, whose
+NWell reaches 0.31 um past the ring. Rings of 0.3 um to 1 um pass, since a Magic ntap has no
+nBuLay. A ptap must stay 0.24 um clear of the NWell (NW.f).
+
+### Resistors
+
+Resistors are drawn with `bar 0` and no guard ring, and their third pin is the substrate. Long
+resistors are drawn straight or as a `resistor_chain` of straight pieces joined on Metal2. LVS
+merges the pieces, so the schematic keeps one device with the full `l` and `b=0`. The extra heads
+raise the simulated value a little (typical corner, 27 °C):
+
+| drawn as | resistance |
+|---|---|
+| rsil 0.5 x 77, straight | 1054.5 Ω |
+| rsil, two pieces of 38.5 | 1072.5 Ω (+1.7%) |
+| rsil, four pieces of 19.25 | 1108.5 Ω (+5.1%) |
+| rhigh 0.5 x 115, straight | 372.70 kΩ |
+| rhigh, five pieces of 23 | 373.98 kΩ (+0.34%) |
+| rhigh, kit PCell l=23 b=4 | 381.47 kΩ (+2.4%) |
+
+Magic's own snake option is not used, because both of its ends extract as one node. A resistor
+bent by the kit's KLayout PCell (rppd and rhigh have bends) passes only if the schematic carries
+the PCell's `l` and `b`: the PCell rhigh with l=23 and b=4 is reported as L=119.72 against a
+schematic l=115 with b=0.
+
+### Resistor implants
+
+Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0). It also writes
+the pSD of rppd and rhigh and the EXTBlock of rsil only the first time a cell is written in a
+session, so a second cell that uses the same resistor loses them. `resistor_layers.py` therefore
+draws all of them in every cell named `rsil_*`, `rppd_*` or `rhigh_*`, as the kit's own cells do:
+pSD 0.18 um around the poly, EXTBlock over pSD and SalBlock (over the poly grown 0.18 um for rsil),
+and nSD on the pSD of rhigh. It needs a Python with the `klayout` module (`$PYTHON_EXE`, otherwise
+`python3`).
+
+### MIM capacitors
+
+A unit is at most 30 x 30 um. `cmim_bank` places units 2.1 um apart on one Metal5 bottom plate and
+bridges their top plates on TopMetal1, since a 1.2 um gap leaves TM1.b (1.64 um) short beside a
+bridge. LVS merges parallel capacitors and compares their total area, so a 52 x 52 in the
+schematic matches four 26 x 26 units (2704 um² in both), and 40 x 40 matches four of 20 x 20. The
+schematic may also list the units, or one unit with `m=4`.
