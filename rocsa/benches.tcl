@@ -27,6 +27,10 @@ namespace eval rocsa::benches {
     variable netlist ../build/netlist/ppa5g.spice
     variable ports {inp inn outp outn vcc gnd}
     variable grid_limit 4001
+
+    # below 1e-9, the top of a stability ratio (1 - |S|^2) keeps fewer digits than are printed
+    variable floor 1e-9
+    variable far 1e30
 }
 
 proc rocsa::benches::hertz {value} {
@@ -83,6 +87,7 @@ proc rocsa::benches::stability_grid {} {
 proc rocsa::benches::header {bench setup} {
     variable titles
     set lines [list [dict get $titles $bench]]
+    lappend lines "* written by rocsa benches; rerun it rather than editing this deck"
     lappend lines "* model and netlist lines serve standalone runs and are replaced under sign-off"
     lappend lines {*}[dict get $setup libs]
     if {[dict get $setup netlist] ne ""} {
@@ -143,39 +148,78 @@ proc rocsa::benches::mixed_mode {} {
     return $lines
 }
 
-# mu and mu-prime of one mode (Edwards and Sinsky)
+# one stability ratio, point by point. Where a port reflects fully and nothing is transmitted
+# (the coupling capacitors at 1 MHz), mu-prime is 0/0 while mu = 1/|S22| = 1 still holds, so a
+# ratio whose top and bottom both lie below the floor is void there and left out of the least,
+# never read as 0 or as a large number. A bottom alone below the floor is raised to it, which
+# keeps the sign and never lifts the ratio across 1.
+proc rocsa::benches::ratio {name top bottom} {
+    variable floor
+    variable far
+    return [list \
+        "let ${name}_void = (mag($top) lt $floor)*($bottom lt $floor)" \
+        "let $name = $top/($bottom + ($floor - $bottom)*($bottom lt $floor))" \
+        "let $name = $name*(1 - ${name}_void) + $far*${name}_void"]
+}
+
+# mu and mu-prime of one mode (Edwards and Sinsky), k their least and void where neither holds
 proc rocsa::benches::mu {mode} {
     set m $mode
-    return [list \
+    set lines [list \
         "let delta_$m = ${m}11*${m}22 - ${m}12*${m}21" \
         "let loop_$m = mag(${m}12*${m}21)" \
-        "let mu_$m = (1 - mag(${m}11)*mag(${m}11))/(mag(${m}22 - delta_$m*conj(${m}11)) + loop_$m)" \
-        "let mup_$m = (1 - mag(${m}22)*mag(${m}22))/(mag(${m}11 - delta_$m*conj(${m}22)) + loop_$m)"]
+        "let mu_top_$m = 1 - mag(${m}11)*mag(${m}11)" \
+        "let mu_bottom_$m = mag(${m}22 - delta_$m*conj(${m}11)) + loop_$m" \
+        "let mup_top_$m = 1 - mag(${m}22)*mag(${m}22)" \
+        "let mup_bottom_$m = mag(${m}11 - delta_$m*conj(${m}22)) + loop_$m"]
+    lappend lines {*}[ratio mu_$m mu_top_$m mu_bottom_$m]
+    lappend lines {*}[ratio mup_$m mup_top_$m mup_bottom_$m]
+    lappend lines {*}[least k_$m mu_$m mup_$m]
+    lappend lines "let void_$m = mu_${m}_void*mup_${m}_void"
+    return $lines
 }
 
-# scalar least and greatest over a masked vector, and of two scalars
+# 1 where f lies within low to high, the edges taken with a margin of rounding
+proc rocsa::benches::range_mask {low high} {
+    return "(f ge [expr {$low*(1 - 1e-9)}])*(f le [expr {$high*(1 + 1e-9)}])"
+}
+
+# scalar least and greatest over a masked vector
 proc rocsa::benches::masked {function vector mask} {
-    set far [expr {$function eq "vecmin" ? "1e30" : "-1e30"}]
-    return "$function($vector*$mask + $far*(1 - $mask))"
+    variable far
+    set outside [expr {$function eq "vecmin" ? $far : -$far}]
+    return "${function}($vector*$mask + $outside*(1 - $mask))"
 }
 
+# least of vectors or scalars, point by point; selecting by 0/1 factors stays exact beside the far value
 proc rocsa::benches::least {name args} {
     set lines [list "let $name = [lindex $args 0]"]
     foreach other [lrange $args 1 end] {
-        lappend lines "let $name = $name - ($name - $other)*($name gt $other)"
+        lappend lines "let $name = $name*($name le $other) + $other*($name gt $other)"
     }
     return $lines
 }
 
+# db that reads an exact zero as -300 dB instead of stopping ngspice
+proc rocsa::benches::decibels {vector} {
+    return "db(mag($vector) + 1e-15*(mag($vector) eq 0))"
+}
+
+# a figure whose flag is set is withheld with a note, so that it reads as missing
+proc rocsa::benches::report {name flag reason} {
+    return [list "if $flag eq 1" "echo $name is withheld: $reason" "else" "print $name" "end"]
+}
+
+# a frequency where mu and mu-prime are both void withholds every stability figure over it
 proc rocsa::benches::sparam_body {} {
     variable plan
+    variable floor
     lassign [dict get $plan wide] wide_low wide_high
     lassign [dict get $plan stability] low high
     set per_decade [dict get $plan per_decade]
-    set inside "(f ge [expr {$low*(1 - 1e-9)}])*(f le [expr {$high*(1 + 1e-9)}])"
+    set inside [range_mask $low $high]
     lassign [band_grid] band_points band_start band_stop
-    lassign [dict get $plan band] band_low band_high
-    set in_band "(f ge [expr {$band_low*(1 - 1e-9)}])*(f le [expr {$band_high*(1 + 1e-9)}])"
+    set in_band [range_mask {*}[dict get $plan band]]
     set centre [hertz [dict get $plan centre]]
 
     set lines {
@@ -189,29 +233,37 @@ proc rocsa::benches::sparam_body {} {
         "unset units"
         ""
     }
+    lappend lines "* mu or mu-prime with top and bottom below $floor is 0/0 and left out of the least,"
+    lappend lines "* and a stability figure over a frequency where both are left out is withheld" ""
 
     lappend lines "* wide sweep" "sp dec $per_decade [hertz $wide_low] [hertz $wide_high]"
     lappend lines "let f = real(frequency)"
     lappend lines {*}[mixed_mode] {*}[mu dd] {*}[mu cc]
     lappend lines "let inside = $inside"
     foreach m {dd cc} {
-        lappend lines {*}[least wide_$m "vecmin(mu_$m)" "vecmin(mup_$m)"]
-        lappend lines {*}[least stable_$m [masked vecmin mu_$m inside] [masked vecmin mup_$m inside]]
+        lappend lines "let wide_$m = vecmin(k_$m)" "let wide_void_$m = vecmax(void_$m)"
+        lappend lines "let stable_$m = [masked vecmin k_$m inside]" "let stable_void_$m = vecmax(void_$m*inside)"
     }
     lappend lines "set wide = \$curplot" ""
 
     # the decade grid misses 20 GHz, so a linear sweep adds both edges
-    lappend lines "* stability range" "sp lin {*}[stability_grid]"
+    lappend lines "* stability range" "sp lin [join [stability_grid]]"
     lappend lines {*}[mixed_mode] {*}[mu dd] {*}[mu cc]
-    lappend lines {*}[least mu_min "vecmin(mu_dd)" "vecmin(mup_dd)" "{\$wide}.stable_dd"]
-    lappend lines {*}[least mu_cm_min "vecmin(mu_cc)" "vecmin(mup_cc)" "{\$wide}.stable_cc"]
+    lappend lines {*}[least mu_min "vecmin(k_dd)" "{\$wide}.stable_dd"]
+    lappend lines "let mu_min_void = (vecmax(void_dd) + {\$wide}.stable_void_dd) gt 0"
+    lappend lines {*}[least mu_cm_min "vecmin(k_cc)" "{\$wide}.stable_cc"]
+    lappend lines "let mu_cm_min_void = (vecmax(void_cc) + {\$wide}.stable_void_cc) gt 0"
     lappend lines {*}[least mu_wide_min mu_min mu_cm_min "{\$wide}.wide_dd" "{\$wide}.wide_cc"]
-    lappend lines "print mu_min" "print mu_cm_min" "print mu_wide_min" ""
+    lappend lines "let mu_wide_min_void = (mu_min_void + mu_cm_min_void + {\$wide}.wide_void_dd + {\$wide}.wide_void_cc) gt 0"
+    foreach name {mu_min mu_cm_min mu_wide_min} {
+        lappend lines {*}[report $name ${name}_void "mu and mu-prime are both 0/0 at one of its frequencies"]
+    }
+    lappend lines ""
 
     lappend lines "* wi-fi bands" "sp lin $band_points $band_start $band_stop"
     lappend lines "let f = real(frequency)"
     lappend lines {*}[mixed_mode]
-    lappend lines "let gain = db(dd21)" "let match = db(dd11)" "let in_band = $in_band"
+    lappend lines "let gain = [decibels dd21]" "let match = [decibels dd11]" "let in_band = $in_band"
     lappend lines "let gain_ripple_db = [masked vecmax gain in_band] - [masked vecmin gain in_band]"
     lappend lines "let gain_ripple_6e_db = vecmax(gain) - vecmin(gain)"
     lappend lines "let s11_db = [masked vecmax match in_band]"
@@ -220,11 +272,15 @@ proc rocsa::benches::sparam_body {} {
     # outp and outn under differential drive; the phase is taken from -outp/outn so that it sits near 0
     lappend lines "* centre" "sp lin 1 $centre $centre"
     lappend lines {*}[mixed_mode]
-    lappend lines "let gain_db = db(dd21)"
+    lappend lines "let gain_db = [decibels dd21]"
     lappend lines "let outp = s_3_1 - s_3_2" "let outn = s_4_1 - s_4_2"
-    lappend lines "let imbalance_db = db(outp/outn)"
-    lappend lines "let phase_imbalance_deg = ph(-outp/outn)*180/pi"
-    lappend lines "print gain_db" "print imbalance_db" "print phase_imbalance_deg"
+    lappend lines "let dead = ((mag(outp) eq 0) + (mag(outn) eq 0)) gt 0"
+    lappend lines "let imbalance_db = db(mag(outp) + dead) - db(mag(outn) + dead)"
+    lappend lines "let phase_imbalance_deg = ph(-outp*conj(outn))*180/pi"
+    lappend lines "print gain_db"
+    foreach name {imbalance_db phase_imbalance_deg} {
+        lappend lines {*}[report $name dead "outp or outn is exactly zero"]
+    }
     lappend lines ".endc" ".end"
     return $lines
 }

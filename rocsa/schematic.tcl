@@ -13,6 +13,9 @@ namespace eval rocsa::schematic {
     }
 
     variable resistors {rsil rppd rhigh}
+
+    # device sizes in metres, as the netlist gives them to the models
+    variable size_range {1e-7 1e-3}
     variable spacing {x 320 y 220 columns 6}
 }
 
@@ -478,6 +481,55 @@ proc rocsa::schematic::parse {path} {
     return $blocks
 }
 
+# a SPICE number in SI units; a bare number stands as it is, so a bare size is in metres.
+# Unit letters after the scale (10um) are not read, and such a value fails.
+proc rocsa::schematic::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?$} $text -> number suffix]} {
+        rocsa::fail "'$text' is not a SPICE number"
+    }
+    set scale 1
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$number * $scale}]
+}
+
+# w and l of every kit device that takes them must lie within 0.1 um to 1 mm
+proc rocsa::schematic::check_sizes {path blocks} {
+    variable kit_kinds
+    variable size_range
+    lassign $size_range low high
+    set sized {}
+    dict for {kind rule} $kit_kinds {
+        if {"w" in [dict get $rule required] && "l" in [dict get $rule required]} {
+            lappend sized $kind
+        }
+    }
+    dict for {cell block} $blocks {
+        foreach device [dict get $block devices] {
+            if {[dict get $device kind] ni $sized} {
+                continue
+            }
+            set where "$path, cell $cell, device [dict get $device name]"
+            foreach key {w l} {
+                if {![dict exists $device params $key]} {
+                    rocsa::fail "$where: no $key"
+                }
+                set text [dict get $device params $key]
+                if {[catch {spice_value $text} value]} {
+                    rocsa::fail "$where: $key=$text is not a SPICE number"
+                }
+
+                # the bounds hold with a margin of rounding, so that 0.1u and 1m themselves pass
+                if {$value < $low * (1 - 1e-9) || $value > $high * (1 + 1e-9)} {
+                    rocsa::fail "$where: $key=$text is [format %g $value] m, outside 0.1 um to 1 mm"
+                }
+            }
+        }
+    }
+}
+
 proc rocsa::schematic::count {devices} {
     set counts [dict create]
     foreach device $devices {
@@ -546,6 +598,7 @@ proc rocsa::schematic::check {cells cell path} {
         rocsa::fail "no cell $cell in the device lists"
     }
     set blocks [parse $path]
+    check_sizes $path $blocks
     foreach name [dict keys $blocks] {
         if {![dict exists $cells $name]} {
             rocsa::fail "$path: subcircuit $name is not a cell of the design"

@@ -35,8 +35,9 @@ proc rocsa::sizing::load {path} {
     return $sizing
 }
 
+# plain decimals only, because Tcl would also read 0x1a or 1e999 as a number
 proc rocsa::sizing::positive {value} {
-    return [expr {[string is double -strict $value] && $value > 0}]
+    return [expr {[regexp {^[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]{1,2})?$} $value] && $value > 0}]
 }
 
 proc rocsa::sizing::check {sizing origin} {
@@ -51,7 +52,7 @@ proc rocsa::sizing::check {sizing origin} {
     }
     foreach name $counts {
         set value [dict get $sizing $name]
-        if {![string is integer -strict $value] || $value < 1} {
+        if {![regexp {^[0-9]+$} $value] || $value < 1} {
             rocsa::fail "$origin: $name = '$value' is not a count of one or more"
         }
     }
@@ -68,7 +69,7 @@ proc rocsa::sizing::check {sizing origin} {
     }
     foreach name $capacitors {
         set value [dict get $sizing $name]
-        if {[dict exists $value units] && (![string is integer -strict [dict get $value units]] || [dict get $value units] < 1)} {
+        if {[dict exists $value units] && (![regexp {^[0-9]+$} [dict get $value units]] || [dict get $value units] < 1)} {
             rocsa::fail "$origin: $name has a unit count that is not one or more"
         }
         foreach key {w l} {

@@ -92,7 +92,8 @@ proc rocsa::run_folder {name} {
 }
 
 proc rocsa::ngspice_command {deck} {
-    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deck]
+    variable kit
+    return [list env PDK=$kit OMP_NUM_THREADS=1 ngspice -b $deck]
 }
 
 # one ngspice run in its folder; output goes to run.log there
@@ -113,15 +114,16 @@ proc rocsa::ngspice {folder deck} {
 }
 
 proc rocsa::check_run_log {folder output} {
+    # an ngspice error starts its line; a deck line echoed back may hold the word anywhere
     foreach pattern {
-        {(?i)\merror\M}
-        {(?i)could not find a valid modelname}
-        {(?i)measure .* failed}
-        {(?i)no such vector}
-        {(?i)simulation interrupted}
-        {(?i)timestep too small}
+        {^\s*(?:error|fatal)\M}
+        {could not find a valid modelname}
+        {measure .* failed}
+        {no such vector}
+        {simulation interrupted}
+        {timestep too small}
     } {
-        if {[regexp -line $pattern $output line]} {
+        if {[regexp -line -nocase "^.*(?:$pattern).*\$" $output line]} {
             fail "ngspice run in $folder: [string trim $line]"
         }
     }
@@ -145,7 +147,8 @@ proc rocsa::figures {output names {origin "output"}} {
             fail "$origin: figure '$name' is printed [llength $values] times"
         }
         set value [lindex $values 0]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        # decimal and finite, because Tcl would also read 0x1a, 0b1 and 1e999 (as Inf) as numbers
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || !(abs(double($value)) <= 1.7976931348623157e308)} {
             fail "$origin: figure '$name' is not a number ($value)"
         }
         dict set result $name $value

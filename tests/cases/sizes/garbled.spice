@@ -1,0 +1,5 @@
+* fails: Xr1 w
+.subckt sizes a b gnd
+Xr1 a b gnd rhigh w=1x l=2u m=1 b=0
+Xq1 a b gnd gnd npn13G2 Nx=1
+.ends

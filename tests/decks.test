@@ -1,0 +1,175 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# what in a deck ngspice would not read as its own: Tcl expansion and command substitution,
+# stray $ references, unbalanced braces or parentheses, and sweeps that are not plain numbers
+proc deck_problems {text} {
+    set problems {}
+    set lines [split [string trimright $text \n] \n]
+    if {![string match {\**} [lindex $lines 0]]} {
+        lappend problems "no title line"
+    }
+    if {[string tolower [lindex $lines end]] ne ".end"} {
+        lappend problems "the last line is not .end"
+    }
+
+    # ngspice variables are those the deck sets, and its own curplot
+    set variables {curplot}
+    foreach {line name} [regexp -all -line -inline {^\s*set\s+([A-Za-z_]\w*)\s*=} $text] {
+        lappend variables $name
+    }
+
+    set number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    set index 0
+    foreach line $lines {
+        incr index
+        set where "line $index ($line)"
+        if {[string first "\{*\}" $line] >= 0} {
+            lappend problems "$where: Tcl expansion"
+        }
+        if {[regexp {\[[A-Za-z_:]} $line]} {
+            lappend problems "$where: Tcl command substitution"
+        }
+        if {[string first \\ $line] >= 0} {
+            lappend problems "$where: backslash"
+        }
+        foreach {open close} {\{ \} ( )} {
+            set depth 0
+            foreach character [split $line ""] {
+                if {$character eq $open} {
+                    incr depth
+                } elseif {$character eq $close} {
+                    incr depth -1
+                    if {$depth < 0} {
+                        break
+                    }
+                }
+            }
+            if {$depth != 0} {
+                lappend problems "$where: unbalanced $open$close"
+            }
+        }
+        set rest $line
+        foreach {match braced name} [regexp -all -inline {(\{)?\$([A-Za-z_]\w*)?} $line] {
+            if {$name eq "" || $name ni $variables} {
+                lappend problems "$where: \$$name is not an ngspice variable of the deck"
+            } elseif {$braced ne "" && [string first "\{\$$name\}" $line] < 0} {
+                lappend problems "$where: \{\$$name is not closed"
+            }
+        }
+        if {[regexp {^\s*sp\s} $line] && ![regexp "^sp (lin|dec|oct) \[0-9\]+ $number $number\$" $line]} {
+            lappend problems "$where: sweep not in plain numbers"
+        }
+    }
+    return $problems
+}
+
+proc setup_typical {} {
+    set setup [rocsa::benches::setup [typical] [file join $::cases attenuator.spice]]
+    dict unset setup temp
+    return $setup
+}
+
+# the checker itself
+
+set clean "* title\nr1 a 0 1\n.control\nsp lin 3 1e9 2e9\nlet x = {\$wide}.y\nset wide = \$curplot\n.endc\n.end"
+
+test decks-checker-clean {a clean deck has no problems} -body {
+    deck_problems $clean
+} -result {}
+
+test decks-checker-expansion {a literal expansion is found} -body {
+    join [deck_problems [string map {"sp lin 3 1e9 2e9" "sp lin {*}191 1e9 2e9"} $clean]] \n
+} -match glob -result {*Tcl expansion*}
+
+test decks-checker-array {a Tcl array reference is found} -body {
+    join [deck_problems [string map {"{\$wide}.y" "\$function(y)"} $clean]] \n
+} -match glob -result {*$function is not an ngspice variable*}
+
+test decks-checker-braces {an unbalanced brace is found} -body {
+    join [deck_problems [string map {"{\$wide}.y" "\{\$wide.y"} $clean]] \n
+} -match glob -result {*unbalanced*}
+
+test decks-checker-command {a Tcl command left in a deck is found} -body {
+    join [deck_problems [string map {"sp lin 3 1e9 2e9" "sp lin \[stability_grid\]"} $clean]] \n
+} -match glob -result {*command substitution*}
+
+test decks-checker-unset {a variable the deck does not set is found} -body {
+    join [deck_problems [string map {"{\$wide}.y" "{\$narrow}.y"} $clean]] \n
+} -match glob -result {*$narrow is not an ngspice variable*}
+
+test decks-checker-garbled {an empty deck is garbled} -body {
+    deck_problems ""
+} -result {{no title line} {the last line is not .end}}
+
+# decks as the tool writes them
+
+foreach bench $rocsa::benches::benches {
+    test decks-syntax-$bench "the $bench deck holds no Tcl syntax" -body {
+        deck_problems [rocsa::benches::deck $bench [setup_typical]]
+    } -result {}
+}
+
+test decks-masked {masked names the ngspice function, not a Tcl array} -body {
+    rocsa::benches::masked vecmin gain in_band
+} -result {vecmin(gain*in_band + 1e30*(1 - in_band))}
+
+test decks-masked-greatest {masked fills the outside with the far value of its own sign} -body {
+    rocsa::benches::masked vecmax gain in_band
+} -result {vecmax(gain*in_band + -1e+30*(1 - in_band))}
+
+test decks-stability-sweep {the stability sweep is written as numbers} -body {
+    regexp -inline -line {^sp lin .*$} [rocsa::benches::deck sparam [setup_typical]]
+} -result {{sp lin 191 1000000000 20000000000}}
+
+test decks-written {rocsa benches writes decks that hold no Tcl syntax} -body {
+    set tree [tree_copy benches]
+    set run [rocsa_in $tree {} benches]
+    set problems {}
+    if {[dict get $run status]} {
+        lappend problems "rocsa benches failed: [dict get $run stderr]"
+    }
+    foreach bench $rocsa::benches::benches {
+        set path [file join $tree benches $bench.spice]
+        if {![file exists $path]} {
+            lappend problems "$bench.spice not written"
+            continue
+        }
+        foreach problem [deck_problems [rocsa::read_text $path]] {
+            lappend problems "$bench.spice: $problem"
+        }
+    }
+    set problems
+} -result {}
+
+test decks-written-netlist {written decks take the schematic netlist relative to benches/} -body {
+    set tree [tree_copy benches_netlist]
+    rocsa_in $tree {} benches
+    regexp -inline -line {^\.include .*$} [rocsa::read_text [file join $tree benches sparam.spice]]
+} -result {{.include ../build/netlist/ppa5g.spice}}
+
+# inputs that must fail
+
+test decks-unknown-bench {an unknown bench fails} -body {
+    error_of {rocsa::benches::deck p1db [setup_typical]}
+} -match glob -result {unknown bench 'p1db'*}
+
+test decks-setup-garbled {a setup without its supply fails} -body {
+    set setup [setup_typical]
+    dict unset setup vdd
+    error_of {rocsa::benches::deck sparam $setup}
+} -result {bench sparam: no vdd given}
+
+test decks-netlist-missing {a bench run on a missing netlist fails} -body {
+    error_of {rocsa::benches::run sparam [file join $::cases no_such.spice] [typical] [run_name missing]}
+} -match glob -result {netlist missing: *no_such.spice}
+
+test decks-option {rocsa benches refuses an unknown option} -body {
+    set run [rocsa_in [tree_copy benches_option] {} benches --corner typical]
+    list [dict get $run status] [string trim [dict get $run stderr]]
+} -result {1 {rocsa benches: unknown option '--corner' (usage: rocsa benches ?--netlist PATH?)}}
+
+test decks-kit-unknown {a kit the tool does not know fails} -body {
+    error_of {rocsa::kit_root nokit}
+} -result {unknown kit 'nokit' (this tool knows ihp-sg13g2)}
+
+finish
