@@ -35,7 +35,7 @@ Bias cell
 
 The reference is a delta-VBE core. Sixteen units (``qb``) with the rsil resistor ``r1`` in
 their emitter run against two diode units (``qa``) that a PMOS mirror feeds with four times the
-current, so the core current is VT ln(32) / R1, about 50 uA at typical. The factor of four in
+current, so the core current is VT ln(32) / R1, 44 uA at typical (95 mV across 2.16 kohm). The factor of four in
 the mirror lengthens the delta-VBE to 90 mV, which cuts the share of unit HBT mismatch in the
 reference current from 3.6 % to 2.2 %. An rhigh resistor from vcc to the core's base node
 keeps the core out of its zero-current state. Diode-connected units in series with the mirror
@@ -45,9 +45,10 @@ The input bias is a replica of two input units, each with its own 37.4 ohm emitt
 and a cascode unit above it, fed with 16 times the core current from a PMOS mirror, so it runs
 at the current density of the input devices. An emitter follower copies the replica's collector
 node onto ``vb1``, which feeds the replica base through ``rrb`` and the input bases through
-the termination resistors. The loop is compensated at the replica collector by 3.6 pF in
-series with about 190 ohm (``crep``, ``rz``), which places a zero near the loop's unity gain
-and removes the ringing of ``vb1`` seen with a plain capacitor. ``vb1`` has 2.7 pF to gnd, which
+the termination resistors. The loop is compensated at the replica collector by 5.4 pF in
+series with about 190 ohm (``crep``, ``rz``). The zero at 155 MHz sits near the loop's unity
+gain (160 MHz at typical, with 81 degrees of phase margin) and removes the ringing of ``vb1``
+seen with a plain capacitor. ``vb1`` has 2.7 pF to gnd, which
 makes the common-mode input resistive at RF.
 
 The cascode base ``vb2`` is a shunt regulator. A PMOS mirror sources eight times the core

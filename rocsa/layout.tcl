@@ -15,6 +15,9 @@ proc rocsa::layout::main {args} {
     if {[auto_execok magic] eq ""} {
         rocsa::fail "magic is not on the PATH"
     }
+
+    # the scripts read the sizing inside Magic, so it is checked here first
+    rocsa::sizing::load [rocsa::path design ppa5g sizing.tcl]
     set folder [rocsa::path build gds]
     file mkdir $folder
     set log [file join $folder magic.log]

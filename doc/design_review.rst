@@ -1,0 +1,225 @@
+Design review
+=============
+
+The plan of the driver was reviewed before any design work, and the design that the project
+built was reviewed again where it departs from the plan (per-unit degeneration, a four-to-one
+mirror in the delta-VBE core, a two-unit replica at the input current density, and the
+compensation of the replica loop). Each finding below states the failing case, its severity,
+what was done, and the test or run that covers it. "Waits" names the part of the project that
+will carry the check once it is built; every such part stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - The supply budget left out rsil's +3100 ppm/K and the reference branch. With a reference
+       set by rsil alone the total reached 25.8 mA at fast_cold.
+     - serious
+     - Delta-VBE reference, whose PTAT slope cancels most of rsil's coefficient. Every bias
+       branch is in the netlist that the sign-off simulates.
+     - Rows supply_current and supply_current_temperature on the extracted netlists, every
+       corner. The sizer's corner budget waits for ``rocsa size``.
+   * - 2
+     - With ten input units per half no current met both the supply row at fast_cold and the
+       gain row at slow_hot.
+     - serious
+     - 18 input units per half, the cascode base near 1.6 V, and the current held at the fast
+       models at 80 C.
+     - Row gain at slow_hot on the extracted netlist. The sizer test waits for ``rocsa size``.
+   * - 3
+     - A 2 ohm degeneration cannot be drawn as one fixed resistor, rsil rises 0.34 dB worth at
+       slow_hot, and emitter wiring adds to it.
+     - serious
+     - One rsil resistor per input unit (37.4 ohm each), so the wiring of a shared emitter bus
+       is no longer in the degeneration. The extracted contacts of each unit still add to it
+       (design review finding D2).
+     - Row gain at slow_hot after extraction. The sizer's prediction against the extracted
+       netlist waits for ``rocsa size``.
+   * - 4
+     - A PMOS whose well sits at vcc and whose drain feeds a 0.88 V node sees more than 1.5 V
+       from drain to well.
+     - serious
+     - Every mirror drain sits above a diode-connected unit (``qd1``, ``qd2``) or on a node
+       near 1.6 V (``x``, ``vb2``). At rest the largest pair is 1.01 V and at the OP1dB drive
+       1.20 V (second review, typical models, schematic).
+     - Row mos_voltage waits for the p1db bench.
+   * - 5
+     - The characterisation carried no VBE and no corners.
+     - serious
+     - VBE and the corners belong in the characterisation table.
+     - Waits for ``rocsa characterise`` and the sizer's fast_cold VBC test.
+   * - 6
+     - Shorting the degeneration never fails stability and fails OIP3 only through the bias
+       shift at fast_cold.
+     - serious
+     - The IM3 slope is held as a row of its own (im3_slope). With per-unit degeneration the
+       fault no longer fails OIP3 at all (finding D1).
+     - Waits for the twotone bench and the fault entry.
+   * - 7
+     - xschem with an empty HOME and no rcfile writes a netlist of "IS MISSING" devices and
+       exits 0.
+     - serious
+     - xschem always runs with the kit's xschemrc, and the schematic step fails on IS MISSING,
+       a device count that differs from the circuit, an untied ``sub!`` and a size outside
+       0.1 um to 1 mm.
+     - tests/schematic.test (home-empty, home-unset, is-missing, sub, count-fewer, count-more,
+       truncated-middle, sizes-bare-flow).
+   * - 8
+     - OP1dB read off a coarse grid of drives is 1.9 dB low.
+     - minor
+     - Bisection to exactly 1 dB.
+     - Waits for the p1db bench.
+   * - 9
+     - The datasheet step read the sign-off's values before any sign-off run had written them.
+     - minor
+     - The datasheet is built in ``make test`` after the sign-off.
+     - Waits for ``rocsa datasheet``.
+   * - 10
+     - Peak VCE at the OP1dB drive is set by the input device, not the cascode.
+     - minor
+     - The sizer predicts both.
+     - Row vce_peak waits for the p1db bench.
+   * - 11
+     - The cascode base must source about 0.15 mA at the OP1dB drive, and a short window does
+       not let it settle.
+     - minor
+     - The ``vb2`` shunt regulator keeps a reserve for the driven base current, which proved
+       too small (finding D4).
+     - Waits for the p1db bench's settling check.
+   * - 12
+     - 0.2 nH between a shared capacitor and the cascode bases gives a common-mode mu of 0.72.
+     - minor
+     - A cmim at each half's cascode bases, drawn beside the cascode array.
+     - Waits for the inductor case in ``make more``.
+   * - 13
+     - A per-symbol PAPR distribution at 1e-4 needs about 1e5 symbols.
+     - minor
+     - The distribution is taken over samples.
+     - Waits for ``rocsa papr``.
+   * - 14
+     - The delta-VBE reference draws the most with the fast models at 80 C, not at -40 C.
+     - serious
+     - The current is sized at the fast models at 80 C.
+     - Row supply_current_temperature, on the extracted netlists.
+   * - 15
+     - A fast supply ramp starts a core whose start-up path is dead.
+     - serious
+     - The start-up bench must also release the core from its zero-current state at a steady
+       vcc.
+     - Row startup waits for the startup bench; its pending row states the rule.
+   * - 16
+     - The buffered input bias moves both halves together, so bias mismatch can push the
+       supply current past 20 mA while the gain row still passes.
+     - serious
+     - A mismatch allowance in the current budget.
+     - Row supply_current_mismatch (30 samples, fast models at -40 and 80 C), on the extracted
+       netlists.
+
+Design review
+-------------
+
+The second review worked cases on the schematic netlist of the design as built. Its figures
+are from ngspice on that netlist; none of them is from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - With per-unit degeneration, shorting the 36 driver resistors raises OIP3 (+20 dBm at
+       typical against +15.7 dBm) and leaves mu at 1.79 or more. Only the supply current fails
+       (22.1 mA at fast_cold). Shorting the replica's two as well fails no binding row.
+     - serious
+     - None in the design, which is not weakened to catch a fault. The fault must short the 36
+       driver units and keep the replica's, and it can only name spec:supply_current. The
+       statement of work's "OIP3 or mu" is then a listed miss.
+     - Waits for the fault entry.
+   * - D2
+     - Magic's extraction adds the contact cuts at each end of every unit resistor, about
+       9.6 ohm a head, so each unit's degeneration grows and the slow_hot gain falls.
+     - serious
+     - See the sizing and extraction figures in ``doc/design.rst``.
+     - Row gain at slow_hot on the extracted netlist.
+   * - D3
+     - In 300 mismatch samples at the fast models and 80 C the supply current has a mean of
+       17.30 mA and a sigma of 0.93 mA, so mean plus 3 sigma is 20.07 mA, and three samples
+       exceed 20 mA. The 30 samples of the locked row reach 19.32 mA.
+     - serious
+     - Open. The sigma is set by the two-unit replica. More replica units at the same density
+       cost about 0.5 mA each, which the slow_hot gain cannot spare with this sizing. The
+       sizer must hold the current at a 3 sigma allowance.
+     - Row supply_current_mismatch (30 samples). The 300-sample study waits for ``make more``.
+   * - D4
+     - The ``vb2`` shunt carries 114 uA at slow_hot at rest, less than the driven base current,
+       so ``vb2`` sags from 1.50 V to 1.31 V at the OP1dB drive. OP1dB still reaches +5.3 dBm.
+     - minor
+     - See ``doc/design.rst`` for the shunt's reserve.
+     - Waits for the p1db bench's settling check.
+   * - D5
+     - The design text gave 3.6 pF for ``crep`` (it is 5.4 pF) and about 50 uA for the core
+       current (it is 44 uA).
+     - minor
+     - Corrected.
+     - ``doc/design.rst``.
+   * - D6
+     - One mismatch sample at the fast models and 80 C does not converge in a plain operating
+       point, and the start-up operating point with the zero-state .ic fails at exactly 27 C.
+     - minor
+     - The benches that meet these cases must set node guesses and a maximum step.
+     - Waits for the startup bench and ``make more``.
+   * - D7
+     - Stretch rows missed on the schematic: supply_current_driven (20.2 mA at typical),
+       gain_imbalance (3 sigma 0.54 dB) and stability_wide (1.000003 at 1 MHz, where the
+       AC-coupled ports are nearly lossless).
+     - minor
+     - Printed as stretch misses.
+     - The sign-off run's stretch notes.
+
+Cases that held in the design review: the replica loop has 77 to 92 degrees of phase margin
+over the corners and settles a 50 uA step on ``vb1`` without ringing; the core starts from its
+zero-current state at every corner and after a 1 us ramp; every lv MOS pair stays below 1.21 V;
+the input devices' VBC at fast_cold is +0.17 V at rest; OP1dB is +5.2 dBm or more and peak VCE
+1.06 V or less; halving the input units drops the gain to 5.3 dB at slow_hot.
+
+Extraction findings
+-------------------
+
+The first sign-off run of the layout found two faults that the schematic cannot show. They are
+covered by the rows that they broke, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The replica's resistor grounds sat 16 mV above the input units' resistor grounds, which
+       drove the input devices harder, so the supply current rose 16 % (20.4 mA with the fast
+       models at 80 C).
+     - serious
+     - A ground distribution on the top metals with via arrays, and short returns.
+     - Rows supply_current, supply_current_temperature and supply_current_mismatch.
+   * - E2
+     - The cascode bases were joined by Metal1 bars and fed through 11 to 30 ohm, so the
+       common mode was unstable above 10 GHz (mu 0.29 at fast_cold).
+     - serious
+     - Wide, short base connections with many cuts, and each half's cmim at its bases.
+     - Row stability_common_mode.
