@@ -10,6 +10,10 @@ namespace eval layout {
     variable driver_resistor_offset 6.3
     # TopMetal1 as wide as the pad of a stack, so that no notch is left beside it (TM1.b)
     variable driver_top_width 2.84
+    # outer edge of the Metal2 strap on the cascode bases, from the row's centre
+    variable driver_base_strap 2.2
+    # height of the vcc bus over the loads
+    variable driver_vcc_height 6.0
 }
 
 # half of each unit in a row, the upper row reading ABBA from the left with A = p
@@ -209,6 +213,7 @@ proc layout::driver_cascodes {y_bottom} {
     variable driver_bus_width
     variable driver_ring_width
     variable driver_ring_gap
+    variable driver_base_strap
     variable npn_pitch
     set units $sizing::cascode_units
     set dummies $sizing::cascode_dummies
@@ -256,6 +261,18 @@ proc layout::driver_cascodes {y_bottom} {
         lassign $strip - - b1 - b2
         set bar_y [expr {($b1 + $b2) / 2.0}]
         rect metal1 [expr {[lindex $links 0] - 0.5}] $b1 [expr {[lindex $links 1] + 0.5}] $b2
+
+        # The Metal1 strip is 0.24 um wide and would put tens of ohms in the bases across the row,
+        # which takes the common-mode stability margin at 20 GHz. A Metal2 strap on the side away
+        # from the emitters takes the strip down through Via1 at every unit.
+        set inner [expr {$out < 0 ? $b2 : $b1}]
+        set outer [expr {$row_y + $out * $driver_base_strap}]
+        rect metal2 [expr {[lindex $links 0] - 0.5}] [expr {min($inner, $outer)}] \
+            [expr {[lindex $links 1] + 0.5}] [expr {max($inner, $outer)}]
+        for {set column $left} {$column < $left + $units} {incr column} {
+            set x [lindex $xs $column]
+            via metal1 metal2 [expr {$x - 0.85}] [expr {$b1 + 0.02}] [expr {$x + 0.85}] [expr {$b2 - 0.02}]
+        }
         foreach x $links {
             rect metal1 [expr {$x - 0.5}] [expr {$bar_y - 0.4}] [expr {$x + 0.5}] [expr {$bar_y + 0.4}]
             via metal1 metal3 [expr {$x - 0.45}] [expr {$bar_y - 0.35}] [expr {$x + 0.45}] [expr {$bar_y + 0.35}]
@@ -265,6 +282,10 @@ proc layout::driver_cascodes {y_bottom} {
     foreach x $links {
         rect metal3 [expr {$x - 0.5}] [dict get $result bar_lower] [expr {$x + 0.5}] [dict get $result bar_upper]
     }
+
+    # vb2 labelled at the middle of the lower bar, where the cascode bases are
+    set y [dict get $result bar_lower]
+    label vb2 [list metal2 -0.5 [expr {$y - 0.12}] 0.5 [expr {$y + 0.12}]]
 
     set y_top [expr {$y_middle + $driver_row_spacing / 2.0 + $margin}]
     set ring [tap_ring ptap -$ring_x2 $y_bottom $ring_x2 $y_top $driver_ring_width]
@@ -286,10 +307,10 @@ proc layout::driver_strap {unit x_strap bus} {
 
 # Metal5 stub from a trunk to a pin of the bias cell. The stub changes to the pin's metal
 # outside the cell, because only the pin's own metal is kept clear near the cell's edge.
-proc layout::driver_pin {pin x_trunk trunk_metal trunk_width} {
+proc layout::driver_pin {pin x_trunk trunk_metal trunk_width {most 2.0}} {
     lassign $pin layer x_edge y1 - y2
     set y [expr {($y1 + $y2) / 2.0}]
-    set half [expr {min($y2 - $y1, 2.0) / 2.0}]
+    set half [expr {min($y2 - $y1, $most) / 2.0}]
     set lower [expr {$y - $half}]
     set upper [expr {$y + $half}]
     set x_stack [expr {$x_edge - 1.6}]
@@ -305,6 +326,7 @@ proc layout::driver_pin {pin x_trunk trunk_metal trunk_width} {
 }
 
 proc layout::driver_draw {} {
+    variable driver_vcc_height
     variable driver_row_spacing
     variable driver_top_width
     variable npn_pitch
@@ -346,7 +368,7 @@ proc layout::driver_draw {} {
         lappend straps $x_strap
     }
 
-    # ground stacks up to TopMetal2 between columns, clear of the straps
+    # ground stacks up to TopMetal2 between columns; the straps cross only the upper bus
     set ground_strips {}
     foreach row {lower upper} {
         lassign [dict get $inputs ground_$row] - - g_y1 - g_y2
@@ -355,7 +377,7 @@ proc layout::driver_draw {} {
             set x_stack [expr {$x + $pitch / 2.0}]
             set clear 1
             foreach strap $straps {
-                if {abs($strap - $x_stack) < 2.2} {
+                if {$row eq "upper" && abs($strap - $x_stack) < 2.2} {
                     set clear 0
                 }
             }
@@ -452,9 +474,10 @@ proc layout::driver_draw {} {
         set rl_top($half) [dict get $rl P]
     }
 
-    # vcc bus on Metal3 over the loads' top pads
+    # vcc bus over the loads' top pads, Metal3 to Metal5 as far as the trunks' channel, so that
+    # both loads and the bias cell stand within a few millivolts of the pin at its middle
     lassign $rl_top(p) - vcc_x1 vcc_y1
-    set vcc_y2 [expr {$vcc_y1 + 3.0}]
+    set vcc_y2 [expr {$vcc_y1 + $driver_vcc_height}]
 
     # output banks: top plates the collectors, bottom plates the outputs
     set y_cout [expr {$vcc_y2 + 1.0}]
@@ -508,14 +531,20 @@ proc layout::driver_draw {} {
     rect metal3 $cas_x2 [lindex $feed(vb2) 0] [lindex $trunk(vb2) 0] [lindex $feed(vb2) 1]
     set feed(vcc) [list $vcc_y1 $vcc_y2]
     rect metal3 $vcc_x1 $vcc_y1 [lindex $trunk(vcc) 0] $vcc_y2
-    label vcc [list metal3 $vcc_x1 $vcc_y1 [expr {$vcc_x1 + 4.0}] $vcc_y2]
+    set vcc_x2 [expr {$x_channel - 0.3}]
+    rect metal4 $vcc_x1 $vcc_y1 $vcc_x2 $vcc_y2
+    rect metal5 $vcc_x1 $vcc_y1 $vcc_x2 $vcc_y2
+    for {set x [expr {$vcc_x1 + 0.5}]} {$x + 4.0 < $vcc_x2} {set x [expr {$x + 5.0}]} {
+        via metal3 metal5 $x [expr {$vcc_y1 + 0.2}] [expr {$x + 4.0}] [expr {$vcc_y2 - 0.2}]
+    }
+    label vcc [list metal3 -2.0 $vcc_y1 2.0 $vcc_y2]
 
     # trunks, each from its feeder to its bias pin and on to the supply capacitor
     foreach net {vb1 vb2 vcc gnd} {
         lassign $trunk($net) x metal width
         set x1 [expr {$x - $width / 2.0}]
         set x2 [expr {$x + $width / 2.0}]
-        set ys [driver_pin [dict get $bias $net] $x $metal $width]
+        set ys [driver_pin [dict get $bias $net] $x $metal $width [expr {$net eq "gnd" ? 6.0 : 2.0}]]
         if {[info exists feed($net)]} {
             lassign $feed($net) f1 f2
             via metal3 $metal $x1 $f1 $x2 $f2
@@ -532,11 +561,15 @@ proc layout::driver_draw {} {
                 rect metal5 $x1 [expr {$y_tab - 1.1}] [expr {$cs_x1 + 0.5}] [expr {$y_tab + 1.1}]
                 driver_stack metal5 metal7 $x $y_tab
                 lappend ys [expr {$y_tab + 1.1}]
-                foreach strip $ground_strips {
-                    lassign $strip g1 g2
-                    rect metal7 $in_x1 $g1 $x $g2
-                    lappend ys $g1 $g2
-                }
+                # TopMetal2 over the whole input array, so that no unit's ground stands more than
+                # a fraction of a millivolt from another's: two plates, each from its bus to a
+                # slit along the middle, as TopMetal2 wider than 30 um needs slits (Slt.c.TM2)
+                set g1 [tcl::mathfunc::min {*}[concat {*}$ground_strips]]
+                set g2 [tcl::mathfunc::max {*}[concat {*}$ground_strips]]
+                set middle [expr {($g1 + $g2) / 2.0}]
+                rect metal7 $in_x1 $g1 $x [expr {$middle - 1.0}]
+                rect metal7 $in_x1 [expr {$middle + 1.0}] $x $g2
+                lappend ys $g1 $g2
             }
         }
         set shape [rect $metal $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]]

@@ -477,6 +477,13 @@ proc layout::bias_draw {} {
     set degeneration [dict get $sizing::degeneration]
     set cell [resistor_cell [dict get $degeneration kind] [dict get $degeneration w] [dict get $degeneration l]]
     set resistor_y [expr {$branch_bottom - 0.73 - [lindex [dict get [set layout::pins($cell)] outline] 4]}]
+
+    # The replica's emitter resistors return on a Metal5 bar that is the cell's ground pin, so that
+    # no other current of the cell flows in their ground. The bar starts 0.45 um above the top track
+    # of the channel.
+    set bar_y1 [expr {[dict get $channel_y gnd] + 0.75}]
+    set bar_y2 $bar_y1
+    set bar_x2 0
     for {set index 1} {$index <= $replica} {incr index} {
         set input [lindex $lower $index]
         set x [lindex $column_x $index]
@@ -486,9 +493,13 @@ proc layout::bias_draw {} {
         via metal2 metal4 [expr {$x - 0.4}] [expr {$y1 + 0.02}] [expr {$x + 0.4}] [expr {$y2 - 0.02}]
         lassign [bias_emitter_up $input -0.3 0.3] - - emitter_bottom - -
         bias_vertical metal4 $x $y1 [expr {$emitter_bottom + 0.1}]
+        # the low end is strapped down on Metal2 as in the driver, and taken up to the ground bar
+        # on Metal5 below the pad
         lassign [dict get $pins M] - - y1 - y2
-        via metal2 metal4 [expr {$x - 0.4}] [expr {$y1 + 0.02}] [expr {$x + 0.4}] [expr {$y2 - 0.02}]
-        lappend channel [list gnd $x $y2]
+        rect metal2 [expr {$x - 0.43}] $bar_y1 [expr {$x + 0.43}] $y2
+        via metal2 metal5 [expr {$x - 0.43}] [expr {$bar_y1 + 0.1}] [expr {$x + 0.43}] [expr {$y1 - 0.1}]
+        set bar_x2 [expr {$x + 1.0}]
+        set bar_y2 [expr {max($bar_y2, $y2 + 0.5, $branch_bottom)}]
     }
     set base [dict get $sizing::replica_base]
     set pins [resistor [dict get $base kind] rrb $rrb_x $resistor_y [dict get $base w] [dict get $base l] 180]
@@ -655,20 +666,25 @@ proc layout::bias_draw {} {
         rect metal1 $ring_middle [expr {$y - 0.3}] [expr {($x1 + $x2) / 2}] [expr {$y + 0.3}]
     }
 
+    # ground bar onto the ring and the channel's ground track at the left edge
+    rect metal5 0 $bar_y1 $bar_x2 $bar_y2
+    via metal1 metal5 [expr {$edge + 0.15}] [expr {$bar_y1 + 0.1}] [expr {$edge + $ring - 0.15}] [expr {$bar_y2 - 0.1}]
+    set y [dict get $channel_y gnd]
+    rect metal3 1.6 [expr {$y - 0.3}] 3.0 [expr {$bar_y2 - 0.1}]
+    via metal3 metal5 1.6 [expr {$bar_y1 + 0.1}] 3.0 [expr {$bar_y2 - 0.1}]
+
     # pins on metal5 at the left edge
     set ports [dict create]
-    foreach {net y} [list vcc [expr {[tcl::mathop::+ {*}[dict get $buses vcc]] / 2}] \
-                         vb2 [expr {[tcl::mathop::+ {*}[dict get $buses vb2]] / 2}] \
-                         vb1 [dict get $channel_y vb1] \
-                         gnd [dict get $tracks [expr {$rows / 2}] gnd]] {
-        if {$net eq "gnd"} {
-            via metal1 metal5 [expr {$edge + 0.15}] [expr {$y - 0.25}] [expr {$edge + $ring - 0.15}] [expr {$y + 0.25}]
-        } else {
-            via metal3 metal5 0.9 [expr {$y - 0.25}] 2.1 [expr {$y + 0.25}]
-        }
-        set pin [label $net [rect metal5 0 [expr {$y - 1.0}] 3.0 [expr {$y + 1.0}]]]
-        dict set ports $net $pin
+    foreach net {vcc vb2} {
+        lassign [dict get $buses $net] y1 y2
+        set y [expr {($y1 + $y2) / 2}]
+        via metal3 metal5 0.9 [expr {$y1 + 0.1}] 2.9 [expr {$y2 - 0.1}]
+        dict set ports $net [label $net [rect metal5 0 [expr {$y - 1.0}] 3.0 [expr {$y + 1.0}]]]
     }
+    set y [dict get $channel_y vb1]
+    via metal3 metal5 0.9 [expr {$y - 0.25}] 2.1 [expr {$y + 0.25}]
+    dict set ports vb1 [label vb1 [rect metal5 0 [expr {$y - 1.0}] 3.0 [expr {$y + 1.0}]]]
+    dict set ports gnd [label gnd [list metal5 0 $bar_y1 3.0 $bar_y2]]
     dict set ports outline [list outline 0 0 $width $height]
     return $ports
 }
