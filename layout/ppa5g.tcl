@@ -524,9 +524,18 @@ proc layout::driver_draw {} {
     lassign [dict get $csup bottom] - cs_x1 - - cs_y2
 
     # feeders on Metal3 from the driver to the trunks
+    # vb1 joins the two terminations on Metal3 and is fed at the middle of that wire, on Metal4
+    # down the gap between the input banks and along below them, so that both halves see the
+    # same wiring to the bias cell's decoupling
     lassign $rt_pad(p) - v_x1 v_y1 - v_y2
-    set feed(vb1) [list [expr {$v_y1 - 0.5}] [expr {$v_y2 + 0.3}]]
-    rect metal3 $v_x1 [lindex $feed(vb1) 0] [lindex $trunk(vb1) 0] [lindex $feed(vb1) 1]
+    lassign $rt_pad(n) - - - v_x2 -
+    set f1 [expr {$v_y1 - 0.5}]
+    set f2 [expr {$v_y2 + 0.3}]
+    rect metal3 $v_x1 $f1 $v_x2 $f2
+    via metal3 metal4 -0.6 $f1 0.6 $f2
+    set feed(vb1) {-2.2 -0.2}
+    rect metal4 -0.6 -2.2 0.6 $f2
+    rect metal4 -0.6 -2.2 [lindex $trunk(vb1) 0] -0.2
     set feed(vb2) [list [expr {$vb2_y - 0.5}] [expr {$vb2_y + 0.5}]]
     rect metal3 $cas_x2 [lindex $feed(vb2) 0] [lindex $trunk(vb2) 0] [lindex $feed(vb2) 1]
     set feed(vcc) [list $vcc_y1 $vcc_y2]
@@ -547,7 +556,9 @@ proc layout::driver_draw {} {
         set ys [driver_pin [dict get $bias $net] $x $metal $width [expr {$net eq "gnd" ? 6.0 : 2.0}]]
         if {[info exists feed($net)]} {
             lassign $feed($net) f1 f2
-            via metal3 $metal $x1 $f1 $x2 $f2
+            if {$net ne "vb1"} {
+                via metal3 $metal $x1 $f1 $x2 $f2
+            }
             lappend ys $f1 $f2
         }
         switch -- $net {
