@@ -54,7 +54,8 @@ makes the common-mode input resistive at RF.
 The cascode base ``vb2`` is a shunt regulator. A PMOS mirror sources eight times the core
 current into ``vb2``, an rppd resistor ``r2`` carries a current set by ``qi5`` from ``vb2`` to the
 base of the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across ``r2``, near
-1.6 V. The shunt keeps about 0.2 mA in reserve for the cascode base current at large drive.
+1.6 V. The shunt's reserve at rest, 114 uA at slow_hot on the schematic, is less than the
+cascode base current at the OP1dB drive (design review finding D4).
 
 Sizing
 ------
@@ -79,4 +80,33 @@ fast_cold     16.2        15.00       2.03         1.61         -14.5
 ============  ==========  ==========  ===========  ===========  ==============
 
 With the fast models at 80 C the supply current is 17.2 mA, and the largest of 30 mismatch
-samples there is 19.3 mA. The figures after extraction are in the sign-off report.
+samples there is 19.3 mA.
+
+Figures of the sign-off run (``signoff run signoff/ppa5g.toml``, SIGNOFF OPEN) on the extracted
+netlists of the layout at commit 4bb773d, which this landing keeps unchanged:
+
+============  ==========  ==========  ===========  ===========  ==========  ===========
+corner        icc (mA)    gain (dB)   mu diff.     mu common    s11 (dB)    imbal. (dB)
+============  ==========  ==========  ===========  ===========  ==========  ===========
+typical       13.95       12.65       1.54         1.25         -9.7        0.006
+slow_hot      12.59       11.03       1.49         1.25         -9.1        0.007
+fast_cold     15.29       14.64       1.60         1.25         -10.3       0.005
+============  ==========  ==========  ===========  ===========  ==========  ===========
+
+With the fast models at 80 C the supply current is 16.66 mA, and the largest of 30 mismatch
+samples there is 18.39 mA (limit 20 mA). The lowest gain of 30 mismatch samples at typical is
+12.42 dB, and the gain imbalance is 0.46 dB at 3 sigma. The input match misses its stretch
+row of -10 dB at typical and slow_hot (design review finding E4), and mu from 1 MHz misses
+the stretch row of 1.001 by reaching 1.000003 at 1 MHz, where the AC-coupled ports are nearly
+lossless.
+
+Layout
+------
+
+Both cells are drawn by the Magic scripts in ``layout/`` from the sizing. The input array's
+ground buses carry TopMetal2 plates that join the ground trunk between the driver and the bias
+cell, the vcc bus over the loads is Metal3 to Metal5 and labelled at its middle, and the bias
+cell's replica returns its emitter resistors on a Metal5 bar that is the cell's ground pin, so
+that the replica and the input units stand within about 1.2 mV of each other (design review
+finding E1). Each row of cascode bases has a Metal2 strap, ``vb2`` is labelled at the bases,
+and ``vb1`` is fed at the middle of the wire between the two terminations (findings E2, E3).

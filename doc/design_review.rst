@@ -152,7 +152,9 @@ are from ngspice on that netlist; none of them is from the sign-off run.
      - Magic's extraction adds the contact cuts at each end of every unit resistor, about
        9.6 ohm a head, so each unit's degeneration grows and the slow_hot gain falls.
      - serious
-     - See the sizing and extraction figures in ``doc/design.rst``.
+     - No change in the sizing. The extracted netlist drops the model's own head resistance
+       (postsim) where it adds the drawn contacts, and the slow_hot gain after extraction is
+       11.03 dB against 11.07 dB on the schematic (``doc/design.rst``, Figures).
      - Row gain at slow_hot on the extracted netlist.
    * - D3
      - In 300 mismatch samples at the fast models and 80 C the supply current has a mean of
@@ -167,7 +169,8 @@ are from ngspice on that netlist; none of them is from the sign-off run.
      - The ``vb2`` shunt carries 114 uA at slow_hot at rest, less than the driven base current,
        so ``vb2`` sags from 1.50 V to 1.31 V at the OP1dB drive. OP1dB still reaches +5.3 dBm.
      - minor
-     - See ``doc/design.rst`` for the shunt's reserve.
+     - Open. The mirror into ``vb2`` stays at eight units until the p1db bench measures the
+       sag with its settling check; more units cost about 44 uA each at typical.
      - Waits for the p1db bench's settling check.
    * - D5
      - The design text gave 3.6 pF for ``crep`` (it is 5.4 pF) and about 50 uA for the core
@@ -198,8 +201,10 @@ the input devices' VBC at fast_cold is +0.17 V at rest; OP1dB is +5.2 dBm or mor
 Extraction findings
 -------------------
 
-The first sign-off run of the layout found two faults that the schematic cannot show. They are
-covered by the rows that they broke, on the extracted netlists.
+The first sign-off run of the layout found faults that the schematic cannot show. Each is
+covered by the rows that it broke, on the extracted netlists. Node voltages and drops below are
+from ngspice operating points on the extracted netlist of the sign-off run, with the fast models
+at 80 C, solved over the wire resistances that Magic wrote for each net.
 
 .. list-table::
    :header-rows: 1
@@ -211,15 +216,48 @@ covered by the rows that they broke, on the extracted netlists.
      - fix
      - covered by
    * - E1
-     - The replica's resistor grounds sat 16 mV above the input units' resistor grounds, which
-       drove the input devices harder, so the supply current rose 16 % (20.4 mA with the fast
-       models at 80 C).
+     - The replica's resistor grounds sat about 20 mV above the input units' resistor grounds,
+       which drove the input devices harder: 20.4 mA with the fast models at 80 C and 22.4 mA
+       in the worst mismatch sample. The bias cell's ground reached its pin through a ring of
+       Metal1 and single-cut via stacks (about 10 ohm each), and the input array's ground
+       buses reached TopMetal2 only at their ends, where the emitter straps left room.
      - serious
-     - A ground distribution on the top metals with via arrays, and short returns.
+     - The replica's emitter resistors return on a Metal5 bar that is the bias cell's ground
+       pin and carries no other current of the cell; the input array has TopMetal2 plates over
+       both ground buses, with stacks at every column gap of the lower bus; the vcc bus is
+       Metal3 to Metal5, 6 um high, with its label at the middle. The replica's resistor
+       grounds now stand at 5.2 mV and the input units' at 5.4 to 6.4 mV, and the supply
+       current after extraction is 3 % below the schematic's.
      - Rows supply_current, supply_current_temperature and supply_current_mismatch.
    * - E2
-     - The cascode bases were joined by Metal1 bars and fed through 11 to 30 ohm, so the
-       common mode was unstable above 10 GHz (mu 0.29 at fast_cold).
+     - The cascode bases were joined by 0.24 um Metal1 strips, and the extracted netlist joins
+       every npn13G2 terminal at its net's root node, which for an unlabelled ``vb2`` was a
+       terminal of ``r2`` inside the bias cell, tens of ohms of wiring from the bases' cmims.
+       The common mode was unstable above 12 GHz (mu 0.29, then 0.48 at fast_cold).
      - serious
-     - Wide, short base connections with many cuts, and each half's cmim at its bases.
+     - A Metal2 strap over each row of bases with Via1 at every unit, and ``vb2`` labelled at
+       the middle of the lower row of bases in the top cell, so that the extracted bases sit
+       where they are drawn. With every ``vb2`` wire shorted the common-mode mu is 1.33; as
+       drawn it is 1.25.
      - Row stability_common_mode.
+   * - E3
+     - ``vb1`` ran from the left termination past the right one to the bias cell, so the
+       halves saw different wiring to the decoupling: 0.27 dB of systematic gain imbalance at
+       every corner (0.73 dB at 3 sigma, stretch row missed). Shorting the ``vb1`` wires took it
+       to 0.002 dB.
+     - minor
+     - ``vb1`` joins the two terminations on Metal3 and is fed at the middle of that wire,
+       down the gap between the input banks. The systematic imbalance is 0.006 dB.
+     - Stretch row gain_imbalance (0.46 dB at 3 sigma, met).
+   * - E4
+     - The extracted input has about 137 fF of differential parallel capacitance at 5.5 GHz,
+       most of it the bottom plates of the input cmims, so s11 is -9.1 dB at slow_hot and
+       -9.7 dB at typical (stretch row, -10 dB).
+     - minor
+     - Open. No resistor cancels a susceptance. From the extracted admittance at typical, a
+       termination near 41 ohm instead of 49.8 ohm would give about -13 dB (an estimate, not
+       run after extraction), but on the schematic it costs 0.9 dB of gain and leaves 10.2 dB
+       at slow_hot, where the row's margin is 1.0 dB. Two coupling units instead of four make
+       the schematic's s11 worse (-11.5 dB against -14.5 dB at fast_cold) and cost 0.2 dB of
+       gain. A shunt inductor is the fix; it is a block that the project has not drawn.
+     - Stretch row input_match, printed as missed.
