@@ -37,6 +37,38 @@ proc layout::driver_columns {count} {
     return $xs
 }
 
+# columns of a row of units with half the dummies at each end:
+# count, index of the first unit, column centres, first and last unit's centre
+proc layout::driver_array {units dummies} {
+    set count [expr {$units + $dummies}]
+    set left [expr {$dummies / 2}]
+    set xs [driver_columns $count]
+    return [list $count $left $xs [lindex $xs $left] [lindex $xs [expr {$left + $units - 1}]]]
+}
+
+# One row of units named q<prefix>_<half>_<number> in the row's pattern, with a dummy in each
+# column outside the units, tied to the ring at ring_x1. Returns {unit half number x side} per
+# unit; the numbers go on from the counters in the caller's variable.
+proc layout::driver_row {prefix row xs left units row_y orient ring_x1 counters_name} {
+    upvar 1 $counters_name counters
+    set halves [driver_pattern $units [expr {$row eq "upper"}]]
+    set placed {}
+    for {set column 0} {$column < [llength $xs]} {incr column} {
+        set x [lindex $xs $column]
+        set side [driver_side $x]
+        set index [expr {$column - $left}]
+        if {$index < 0 || $index >= $units} {
+            driver_dummy qdum_${prefix}_${row}_$column $x $row_y $orient [expr {$side * ($ring_x1 + 0.5)}]
+            continue
+        }
+        set half [lindex $halves $index]
+        set number [dict incr counters $half]
+        set unit [npn q${prefix}_${half}_$number $x $row_y $orient]
+        lappend placed [list $unit $half $number $x $side]
+    }
+    return $placed
+}
+
 # outward direction of a column, -1 on the left of the axis
 proc layout::driver_side {x} {
     return [expr {$x < 0 ? -1 : 1}]
@@ -108,12 +140,7 @@ proc layout::driver_inputs {y_bottom} {
     variable driver_ring_gap
     variable driver_resistor_offset
     set units $sizing::input_units
-    set dummies $sizing::input_dummies
-    set count [expr {$units + $dummies}]
-    set left [expr {$dummies / 2}]
-    set xs [driver_columns $count]
-    set first_x [lindex $xs $left]
-    set last_x [lindex $xs [expr {$left + $units - 1}]]
+    lassign [driver_array $units $sizing::input_dummies] - left xs first_x last_x
 
     set degeneration $sizing::degeneration
     set kind [dict get $degeneration kind]
@@ -139,7 +166,6 @@ proc layout::driver_inputs {y_bottom} {
     set counters [dict create p 0 n 0]
     foreach row {lower upper} out {-1 1} orient {0 v} near_half {p n} {
         set row_y [expr {$y_middle + $out * $driver_row_spacing / 2.0}]
-        set halves [driver_pattern $units [expr {$row eq "upper"}]]
 
         # base buses, this row's near_half closest, each leaving the ring on its own side
         set far_half [expr {$near_half eq "p" ? "n" : "p"}]
@@ -155,17 +181,8 @@ proc layout::driver_inputs {y_bottom} {
         set ground_y1 [expr {$row_y + $out * $ground_near}]
         set ground_y2 [expr {$row_y + $out * $ground_far}]
 
-        for {set column 0} {$column < $count} {incr column} {
-            set x [lindex $xs $column]
-            set side [driver_side $x]
-            set index [expr {$column - $left}]
-            if {$index < 0 || $index >= $units} {
-                driver_dummy qdum_in_${row}_$column $x $row_y $orient [expr {$side * ($ring_x1 + 0.5)}]
-                continue
-            }
-            set half [lindex $halves $index]
-            set number [dict incr counters $half]
-            set unit [npn qin_${half}_$number $x $row_y $orient]
+        foreach placed [driver_row in $row $xs $left $units $row_y $orient $ring_x1 counters] {
+            lassign $placed unit half number x side
 
             # collector stubs: the lower row's on the outer part of the strip, the upper row's on the inner part
             set stub_side [expr {$row eq "lower" ? $side : -$side}]
@@ -216,12 +233,7 @@ proc layout::driver_cascodes {y_bottom} {
     variable driver_base_strap
     variable npn_pitch
     set units $sizing::cascode_units
-    set dummies $sizing::cascode_dummies
-    set count [expr {$units + $dummies}]
-    set left [expr {$dummies / 2}]
-    set xs [driver_columns $count]
-    set first_x [lindex $xs $left]
-    set last_x [lindex $xs [expr {$left + $units - 1}]]
+    lassign [driver_array $units $sizing::cascode_dummies] - left xs first_x last_x
     set pitch [lindex $npn_pitch 0]
 
     set margin [expr {3.33 + $driver_ring_gap + $driver_ring_width}]
@@ -240,17 +252,8 @@ proc layout::driver_cascodes {y_bottom} {
     set counters [dict create p 0 n 0]
     foreach row {lower upper} out {-1 1} orient {0 v} {
         set row_y [expr {$y_middle + $out * $driver_row_spacing / 2.0}]
-        set halves [driver_pattern $units [expr {$row eq "upper"}]]
-        for {set column 0} {$column < $count} {incr column} {
-            set x [lindex $xs $column]
-            set side [driver_side $x]
-            set index [expr {$column - $left}]
-            if {$index < 0 || $index >= $units} {
-                driver_dummy qdum_cas_${row}_$column $x $row_y $orient [expr {$side * ($ring_x1 + 0.5)}]
-                continue
-            }
-            set half [lindex $halves $index]
-            set unit [npn qcas_${half}_[dict incr counters $half] $x $row_y $orient]
+        foreach placed [driver_row cas $row $xs $left $units $row_y $orient $ring_x1 counters] {
+            lassign $placed unit half - x side
             dict lappend result units [dict merge $unit [dict create half $half row $row]]
             set stub_side [expr {$row eq "lower" ? $side : -$side}]
             driver_collector $unit $row_y {*}[driver_strip $x $stub_side 0.325 0.925] $bus($half)
