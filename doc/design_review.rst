@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan of the driver was reviewed before any design work, and the design that the project
-built was reviewed again where it departs from the plan (per-unit degeneration, a four-to-one
-mirror in the delta-VBE core, a two-unit replica at the input current density, and the
-compensation of the replica loop). Each finding below states the failing case, its severity,
-what was done, and the test or run that covers it. "Waits" names the part of the project that
-will carry the check once it is built; every such part stands in ``signoff/pending``.
+This record holds four sets of findings: cases from the review of the plan (1 to 13) and from
+a second reading of the plan and the specification (14 to 16); cases worked on the schematic
+netlist where the design departs from the plan, that is per-unit degeneration, a four-to-one
+mirror in the delta-VBE core, a two-unit replica at the input current density and the
+compensation of the replica loop (D1 to D7); and faults found by the sign-off runs of the
+layout (E1 to E4). Each finding states the failing case, its severity, what was done, and the
+test or run that covers it. "Waits" names the part of the project that will carry the check
+once it is built; every such part stands in ``signoff/pending``.
 
 Plan review
 -----------
@@ -127,8 +129,8 @@ Plan review
 Design review
 -------------
 
-The second review worked cases on the schematic netlist of the design as built. Its figures
-are from ngspice on that netlist; none of them is from the sign-off run.
+Cases worked on the schematic netlist of the design as built. Their figures are from ngspice on
+that netlist; none of them is from the sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -224,7 +224,7 @@ proc layout::driver_inputs {y_bottom} {
 }
 
 # The cascode units sit in two rows around the c_p and c_n channel, inside their own ptap ring
-# whose outer bottom edge is at y_bottom. Each row's bases are one Metal1 bar on vb2.
+# whose outer bottom edge is at y_bottom. Each row's bases are one Metal1 bar on vb2, strapped on Metal2.
 proc layout::driver_cascodes {y_bottom} {
     variable driver_row_spacing
     variable driver_bus_width

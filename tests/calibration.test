@@ -50,7 +50,7 @@ proc attenuator_check {case} {
     return [compare $figures $expected]
 }
 
-test calibration-attenuator {the sparam bench on attenuator.spice agrees with the pi pad by hand} -body {
+test calibration-attenuator {the sparam bench on attenuator.spice agrees with the pi pad in closed form} -body {
     attenuator_check attenuator.spice
 } -result {}
 
@@ -126,13 +126,13 @@ proc imbalance_check {case} {
         gain_db [dict get $hand gain_db] 0.01]]
 }
 
-test calibration-weak-p {outp weaker and lagging: imbalance and phase below zero, as by hand} -body {
+test calibration-weak-p {outp weaker and lagging: imbalance and phase below zero, as in closed form} -body {
     set hand [imbalance_hand weak_p.spice]
     concat [imbalance_check weak_p.spice] \
         [expr {[dict get $hand imbalance_db] < -0.5 && [dict get $hand phase_imbalance_deg] < -1 ? {} : "hand values not clearly negative: $hand"}]
 } -result {}
 
-test calibration-weak-n {outn weaker and lagging: imbalance and phase above zero, as by hand} -body {
+test calibration-weak-n {outn weaker and lagging: imbalance and phase above zero, as in closed form} -body {
     set hand [imbalance_hand weak_n.spice]
     concat [imbalance_check weak_n.spice] \
         [expr {[dict get $hand imbalance_db] > 0.5 && [dict get $hand phase_imbalance_deg] > 1 ? {} : "hand values not clearly positive: $hand"}]
@@ -147,16 +147,16 @@ test calibration-dead-half {with outn exactly zero, the imbalance figures are wi
         [dict size [rocsa::figures $log {gain_db mu_min mu_cm_min mu_wide_min gain_ripple_db gain_ripple_6e_db s11_db} $folder]]
 } -result {1 2 7}
 
-test calibration-case-garbled {a case without an element the hand model needs fails} -body {
+test calibration-case-garbled {a case without an element the closed-form model needs fails} -body {
     set path [file join [scratch garbled] attenuator.spice]
     rocsa::write_text $path [regsub -line {^rsp .*$} [rocsa::read_text [file join $cases attenuator.spice]] {}]
     error_of {element $path rsp {inp outp}}
 } -match glob -result {*: no element rsp}
 
-test calibration-case-miswired {a case whose element sits on other nodes than the hand model fails} -body {
+test calibration-case-miswired {a case whose element sits on other nodes than the closed-form model fails} -body {
     set path [file join [scratch miswired] attenuator.spice]
     rocsa::write_text $path [regsub -line {^rxi inp inn } [rocsa::read_text [file join $cases attenuator.spice]] {rxi inp outn }]
     error_of {attenuator_hand $path}
-} -match glob -result {*: rxi connects inp outn, the hand model has inp inn}
+} -match glob -result {*: rxi connects inp outn, the closed-form model has inp inn}
 
 finish

@@ -105,7 +105,7 @@ proc optional_element {path name nodes} {
             continue
         }
         if {[lrange $words 1 end-1] ne $nodes} {
-            error "$path: $name connects [lrange $words 1 end-1], the hand model has $nodes"
+            error "$path: $name connects [lrange $words 1 end-1], the closed-form model has $nodes"
         }
         return [rocsa::schematic::spice_value [lindex $words end]]
     }

@@ -72,7 +72,7 @@ proc point_figures {} {
     return [list $lines $figures]
 }
 
-# mu and mu-prime of a point, by hand
+# mu and mu-prime of a point, in closed form
 proc point_ratios {name} {
     lassign [dict get $::points $name] s11 s12 s21 s22
     return [stability [dict create s11 $s11 s12 $s12 s21 $s21 s22 $s22]]
@@ -121,7 +121,7 @@ test stability-rounded {|S22| a rounding above 1 gives a top below zero, which i
     compare [point_results] [list k_rounded_open 1 1e-6 void_rounded_open 0 0]
 } -result {}
 
-test stability-general {a bilateral point agrees with Edwards and Sinsky worked by hand} -body {
+test stability-general {a bilateral point agrees with Edwards and Sinsky in closed form} -body {
     set expected [expected_least general]
     compare [point_results] [list k_general $expected [expr {1e-6*abs($expected)}] void_general 0 0]
 } -result {}
@@ -260,7 +260,7 @@ test stability-case-exact {open_output.spice reflects exactly 1 at 1 MHz with no
     rocsa::figures [rocsa::ngspice $folder exact.spice] {dd_top cc_top dd_loop cc_loop} $folder
 } -result {dd_top 0.000000e+00 cc_top 0.000000e+00 dd_loop 0.000000e+00 cc_loop 0.000000e+00}
 
-test stability-case-open-output {the bench prints every figure on open_output.spice, mu from 1/|S22| by hand} -body {
+test stability-case-open-output {the bench prints every figure on open_output.spice, mu from 1/|S22| in closed form} -body {
     set path [file join $cases open_output.spice]
     set figures [bench_run sparam open_output.spice open_output]
     set in_range [unilateral_figure $path 1e9 20e9 0]
