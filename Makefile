@@ -1,8 +1,12 @@
 ROCSA := tclsh bin/rocsa
 
-.PHONY: all schematic benches layout test tcltest signoff clean
+.PHONY: all characterisation schematic benches layout test tcltest signoff clean
 
-all: schematic benches layout
+all: characterisation schematic benches layout
+
+# the committed table is written by a plain `rocsa characterise`; sign-off compares it with this one
+characterisation:
+	$(ROCSA) characterise --out build/characterisation
 
 schematic:
 	$(ROCSA) schematic

@@ -57,6 +57,45 @@ base of the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across
 1.6 V. The shunt's reserve at rest, 114 uA at slow_hot on the schematic, is less than the
 cascode base current at the OP1dB drive (design review finding D4).
 
+Device characterisation
+-----------------------
+
+``rocsa characterise`` sweeps one npn13G2 at Nx = 1 and Nx = 4 over collector current density
+from 0.1 to 79 mA/um^2 (20 points a decade, emitter area 0.1152 um^2 from the kit's le and we),
+at VCE 0.5, 0.75, 1.0, 1.2 and 1.5 V, with the HBT library and temperature of each locked
+corner. The collector sits on a voltage source and the base is fed by a current source whose
+value is found by secant steps until the collector current is within 0.1 % of the point, so
+VCE is exact and self-heating is included. fT is \|h21\| f at 10 GHz with the collector
+shorted. gm is the model's intrinsic transconductance, and Cbe, Ccb and Ccs include the
+extrinsic and overlap parts. The table is ``characterisation/npn13g2.tsv`` and the peak-fT
+picks are in ``characterisation/npn13g2_peak.tsv``. The pick is the highest fT of a sweep,
+moved to the top of the parabola through it and its neighbours in log density, and a sweep
+whose highest fT lies at either end fails. ``doc/figures/npn13g2.svg`` plots fT and gm at
+VCE 1.2 V.
+
+Peak fT at VCE 1.2 V, Nx = 1, from the committed table:
+
+============  ===============  ================  ========
+corner        Jc (mA/um^2)     Ic per emitter    fT (GHz)
+============  ===============  ================  ========
+typical       22.77            2.62 mA           349.5
+slow_hot      20.90            2.41 mA           262.5
+fast_cold     23.12            2.66 mA           490.3
+============  ===============  ================  ========
+
+At VCE 0.5 V the peak falls to 16.4 mA/um^2 and 304 GHz at typical. The Nx = 4 peaks lie
+within 2.2 % in density and 0.2 % in fT of the Nx = 1 peaks, and the tool fails past 5 % and
+2 %. At 1 mA/um^2 (typical, VCE 1.2 V), gm / 2 pi (Cbe + Ccb) is 118 GHz against 107 GHz from
+\|h21\|, and the tool fails outside a ratio of 0.8 to 1.25. At the peak the quasi-static
+estimate is about 50 % higher (520 GHz), because it leaves out the emitter and collector
+resistances and the Kirk effect.
+
+A sweep ends early where the device saturates, that is where the base current needed exceeds
+a fifth of the collector current. Every sweep at VCE 0.5 and 0.75 V ends this way, and at
+slow_hot also the one at 1.0 V (past 71 mA/um^2, with 97 K of self-heating). The earliest end
+is at 35 mA/um^2 (slow_hot, VCE 0.5 V), 2.6 times that sweep's peak density. The tool prints
+each end with its self-heating.
+
 Sizing
 ------
 

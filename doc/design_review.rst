@@ -57,8 +57,10 @@ Plan review
    * - 5
      - The characterisation carried no VBE and no corners.
      - serious
-     - VBE and the corners belong in the characterisation table.
-     - Waits for ``rocsa characterise`` and the sizer's fast_cold VBC test.
+     - The characterisation table holds VBE, beta, gm, the capacitances and fT at every
+       locked corner and at VCE 0.5 to 1.5 V.
+     - tests/characterise.test holds the table's figures against a second simulation and
+       closed-form values. The sizer's fast_cold VBC test waits for ``rocsa size``.
    * - 6
      - Shorting the degeneration never fails stability and fails OIP3 only through the bias
        shift at fast_cold.

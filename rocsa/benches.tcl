@@ -352,10 +352,7 @@ proc rocsa::benches::main {args} {
         set args [lassign $args option]
         switch -- $option {
             --netlist {
-                if {[llength $args] == 0} {
-                    rocsa::fail "--netlist needs a path"
-                }
-                set args [lassign $args netlist]
+                set netlist [rocsa::option_value args --netlist "a path"]
             }
             default {
                 rocsa::fail "unknown option '$option' (usage: rocsa benches ?--netlist PATH?)"

@@ -47,7 +47,7 @@ proc rocsa::main {argv} {
     return 0
 }
 
-foreach part {util limits sizing circuit schematic benches layout} {
+foreach part {util limits characterise sizing circuit schematic benches layout} {
     set path [file join $rocsa::home $part.tcl]
     if {[file exists $path]} {
         source $path

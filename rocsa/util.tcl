@@ -30,6 +30,16 @@ proc rocsa::write_text {path text} {
     return $path
 }
 
+# the value after an option on a command line, taken off the list in the caller's variable
+proc rocsa::option_value {name option what} {
+    upvar 1 $name words
+    if {[llength $words] == 0} {
+        fail "$option needs $what"
+    }
+    set words [lassign $words value]
+    return $value
+}
+
 # kit
 
 proc rocsa::kit_root {{kit ""}} {
@@ -129,6 +139,12 @@ proc rocsa::check_run_log {folder output} {
     }
 }
 
+# decimal and finite, because Tcl would also read 0x1a, 0b1, NaN and 1e999 (as Inf) as numbers
+proc rocsa::decimal {value} {
+    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+        && abs(double($value)) <= 1.7976931348623157e308}]
+}
+
 # figures printed as "name = value"; every name asked for must be there once, as a number
 proc rocsa::figures {output names {origin "output"}} {
     set found [dict create]
@@ -147,8 +163,7 @@ proc rocsa::figures {output names {origin "output"}} {
             fail "$origin: figure '$name' is printed [llength $values] times"
         }
         set value [lindex $values 0]
-        # decimal and finite, because Tcl would also read 0x1a, 0b1 and 1e999 (as Inf) as numbers
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || !(abs(double($value)) <= 1.7976931348623157e308)} {
+        if {![decimal $value]} {
             fail "$origin: figure '$name' is not a number ($value)"
         }
         dict set result $name $value
@@ -168,6 +183,9 @@ proc rocsa::workers {} {
 
 proc rocsa::run_pool {jobs {progress ""}} {
     variable pool
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on the PATH"
+    }
     set pool [dict create queue $jobs running 0 done 0 total [llength $jobs] failed {} progress $progress]
     set limit [workers]
     while {[dict get $pool running] < $limit && [llength [dict get $pool queue]] > 0} {
@@ -184,31 +202,38 @@ proc rocsa::run_pool {jobs {progress ""}} {
 
 proc rocsa::pool_start {} {
     variable pool
+    variable pool_output
     set queue [dict get $pool queue]
     lassign [lindex $queue 0] folder deck
     dict set pool queue [lrange $queue 1 end]
-    set command [concat [ngspice_command $deck] [list > [file join $folder run.log] 2>@1]]
     set here [pwd]
     cd $folder
-    set channel [open "|$command" r]
+    set channel [open |[concat [ngspice_command $deck] [list 2> run.err]] r]
     cd $here
     fconfigure $channel -blocking 0
+    set pool_output($channel) ""
     fileevent $channel readable [list rocsa::pool_finish $channel $folder]
     dict incr pool running
 }
 
+# the run's output is kept in the pool until it ends, then written to run.log in its folder;
+# its error stream goes to run.err, apart, because the two would interleave inside lines
 proc rocsa::pool_finish {channel folder} {
     variable pool
-    read $channel
+    variable pool_output
+    append pool_output($channel) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
+    set output $pool_output($channel)
+    unset pool_output($channel)
+    write_text [file join $folder run.log] $output
     if {!$status} {
-        set status [catch {check_run_log $folder [read_text [file join $folder run.log]]} message]
+        set status [catch {check_run_log $folder $output\n[read_text [file join $folder run.err]]} message]
     } else {
-        set message "ngspice failed in $folder"
+        set message "ngspice failed in $folder (see run.log there)"
     }
     if {$status} {
         dict lappend pool failed $message

@@ -8,8 +8,9 @@ set known_misses {}
 # three test files at once keeps ngspice to three runs, because each file runs its decks in turn
 set parallel 3
 
+# test files may be named on the command line; all of them run by default
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $here -file *.test
+tcltest::configure -testdir $here -file [expr {[llength $argv] > 0 ? $argv : "*.test"}]
 set files [lsort [tcltest::getMatchingFiles]]
 if {[llength $files] == 0} {
     puts "no test files in $here"

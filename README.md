@@ -18,7 +18,7 @@ described in `doc/design.rst`.
 
 Two commands do all set-up and work, from the project root:
 
-    make         # every view of ppa5g from source: schematics, netlists, benches, GDS
+    make         # every view of ppa5g from source: device table, schematics, netlists, benches, GDS
     make test    # the Tcl tests, then `signoff run signoff/ppa5g.toml`, then the pending list
 
 `bin/rocsa` is the tool itself (`tclsh bin/rocsa help`). Its steps read and write files, so each
@@ -26,6 +26,7 @@ can be run alone:
 
 | command | writes |
 |---|---|
+| `rocsa characterise` | `characterisation/npn13g2.tsv`, `npn13g2_peak.tsv` and `doc/figures/npn13g2.svg` through ngspice and gnuplot (`--out FOLDER` writes them there, as `make` does in `build/characterisation`) |
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
 | `rocsa benches` | `benches/dc.spice`, `benches/sparam.spice` |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
@@ -35,13 +36,15 @@ can be run alone:
 The sign-off is the machine's `signoff` command, configured in `signoff/ppa5g.toml`, which
 includes the locked limits `signoff/ppa5g.limits.toml`. It runs the kit's DRC and LVS, extracts
 parasitics, runs the benches on the extracted netlists at the three corners and in mismatch
-samples, and holds every figure against the specification. Only a last line of `SIGNOFF PASS`
+samples, and holds every figure against the specification. It also checks that the committed
+characterisation table and figure equal the ones that `make` has just built, and that the
+planted faults under `tests/faults` are caught. Only a last line of `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which `make test` prints, and no release is cut while that file holds a row.
 
 ## Required tools
 
-Tcl 8.6 with tcllib, Python 3.11 or later (for `tomllib`), GNU make, ngspice 45, xschem 3.4,
+Tcl 8.6 with tcllib, Python 3.11 or later (for `tomllib`), GNU make, ngspice 45, gnuplot, xschem 3.4,
 Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2
 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. `.ci/run` installs the Debian packages and
 fails with the name of any tool that is missing from the PATH.
@@ -51,6 +54,7 @@ fails with the name of any tool that is missing from the PATH.
 | path | contents |
 |---|---|
 | `bin/rocsa`, `rocsa/` | the tool |
+| `characterisation/` | the npn13G2 table and its peak-fT picks (written by `rocsa characterise`) |
 | `design/ppa5g/` | sizing, schematics and symbols (written by `rocsa schematic`) |
 | `layout/` | Magic Tcl layout scripts and the GDS post-step |
 | `benches/` | bench decks (written by `rocsa benches`) |
