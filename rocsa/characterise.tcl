@@ -79,7 +79,7 @@ proc rocsa::characterise::deck {corner vce nx area} {
     set lines [list "* npn13G2 characterisation, $name, VCE $vce V, Nx $nx"]
     lappend lines "* written by rocsa characterise; rerun it rather than editing this deck"
     lappend lines [hbt_library $corner] ".temp [dict get $corner temp]"
-    lappend lines {* plain Newton needs more than the default 100 steps near peak fT at slow_hot}
+    lappend lines {* some slow_hot points need more than the default 100 Newton steps for their operating point}
     lappend lines ".option itl1=1000" ""
     lappend lines "xq c b 0 0 npn13G2 Nx=$nx"
     lappend lines "vcollector c 0 dc $vce ac 0" "ibase 0 b dc 1n ac 1" ""
@@ -169,7 +169,10 @@ proc rocsa::characterise::rows {output corner vce nx area origin} {
                 rocsa::fail "$origin: '$value' is not a number in '$line'"
             }
         }
-        set k [expr {int([lindex $values 0])}]
+        set k [lindex $values 0]
+        if {![regexp {^[0-9]+$} $k]} {
+            rocsa::fail "$origin: garbled line '$line'"
+        }
         switch -- $kind {
             point {dict set points $k [lrange $values 1 end]}
             h21 {dict set gains $k [lindex $values 1]}

@@ -190,6 +190,10 @@ test run-nan {a point that is not a number fails} -body {
     error_of {run_rows "[string map {0.73 -NAN} $point0]\nh21 0 1.45\nend 1 saturated\n"}
 } -result "run: '-NAN' is not a number in '[string map {0.73 -NAN} $point0]'"
 
+test run-index {a point whose index is not a whole number fails} -body {
+    error_of {run_rows "[string map {{point 0} {point 0.5}} $point0]\nh21 0 1.45\nend 1 saturated\n"}
+} -result "run: garbled line '[string map {{point 0} {point 0.5}} $point0]'"
+
 test run-missing-gain {a point without its gain fails} -body {
     error_of {run_rows "$point0\n$point1\nh21 1 1.8\nend 2 saturated\n"}
 } -result {run: 2 operating points and 1 gains, expected 2 of each}
