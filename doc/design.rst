@@ -73,7 +73,8 @@ moved to the top of the parabola through it and its neighbours in log density, a
 whose highest fT lies at either end fails. ``doc/figures/npn13g2.svg`` plots fT and gm at
 VCE 1.2 V.
 
-Peak fT at VCE 1.2 V, Nx = 1, from the committed table:
+Peak fT at VCE 1.2 V, Nx = 1, from the committed table (a full ``rocsa characterise`` run,
+which ``make`` repeats and the sign-off compares):
 
 ============  ===============  ================  ========
 corner        Jc (mA/um^2)     Ic per emitter    fT (GHz)
@@ -87,8 +88,8 @@ At VCE 0.5 V the peak falls to 16.4 mA/um^2 and 304 GHz at typical. The Nx = 4 p
 within 2.2 % in density and 0.2 % in fT of the Nx = 1 peaks, and the tool fails past 5 % and
 2 %. At 1 mA/um^2 (typical, VCE 1.2 V), gm / 2 pi (Cbe + Ccb) is 118 GHz against 107 GHz from
 \|h21\|, and the tool fails outside a ratio of 0.8 to 1.25. At the peak the quasi-static
-estimate is about 50 % higher (520 GHz), because it leaves out the emitter and collector
-resistances and the Kirk effect.
+estimate is about 50 % higher (520 GHz), because it holds only where the charging of the
+junctions sets fT.
 
 A sweep ends early where the device saturates, that is where the base current needed exceeds
 a fifth of the collector current. Every sweep at VCE 0.5 and 0.75 V ends this way, and at
