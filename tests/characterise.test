@@ -363,6 +363,10 @@ test closed-quasi-static {ft_qs is gm / 2 pi (Cbe + Ccb) of the same row} -body 
     close_to [dict get $row ft_qs_ghz] [expr {[dict get $row gm_ms] * 1e-3 / (2 * acos(-1) * ([dict get $row cbe_ff] + [dict get $row ccb_ff]) * 1e-15) / 1e9}] 0.001
 } -result ok
 
+test plot-no-gnuplot {without gnuplot on the PATH the figure fails} -body {
+    without_tools {error_of {rocsa::characterise::plot $swept [file join $scratch_root npn13g2.svg]}}
+} -result {gnuplot is not on the PATH}
+
 test ft-check-swept {the fT check holds on the sweep} -body {
     format %.2f [lindex [rocsa::characterise::ft_check $swept] 1]
 } -result 1.10
