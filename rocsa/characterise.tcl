@@ -60,11 +60,7 @@ proc rocsa::characterise::densities {} {
 }
 
 proc rocsa::characterise::hbt_library {corner} {
-    set line [lsearch -inline -glob [rocsa::corner_libs $corner] {.lib cornerHBT.lib *}]
-    if {$line eq ""} {
-        rocsa::fail "corner [dict get $corner name]: no HBT library"
-    }
-    return $line
+    return [lsearch -inline -glob [rocsa::corner_libs $corner] {.lib cornerHBT.lib *}]
 }
 
 # deck text
@@ -178,6 +174,9 @@ proc rocsa::characterise::rows {output corner vce nx area origin} {
             h21 {dict set gains $k [lindex $values 1]}
             end {set end $k}
         }
+    }
+    if {$end eq "0"} {
+        rocsa::fail "$origin: the sweep ends before its first point"
     }
     set measured [expr {$end eq "" ? $expected : $end}]
     if {[dict size $points] != $measured || [dict size $gains] != $measured} {
@@ -469,9 +468,6 @@ proc rocsa::characterise::sweep {corners vce_list nx_list prefix area} {
         lassign $run folder corner vce nx
         set output [rocsa::read_text [file join $folder run.log]]
         set result [rows $output $corner $vce $nx $area $folder]
-        if {[llength [dict get $result rows]] == 0} {
-            rocsa::fail "$folder: the sweep ends before its first point"
-        }
         lappend rows {*}[dict get $result rows]
         if {[dict get $result stop] ne ""} {
             set last [lindex [dict get $result rows] end]

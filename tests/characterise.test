@@ -96,6 +96,18 @@ test table-missing-column {a table without the fT column fails} -body {
     error_of {table missing_column.tsv}
 } -result "[file join $tables missing_column.tsv]: no column 'ft_ghz'"
 
+test table-after-count {a row after the closing count fails} -body {
+    error_of {table after_count.tsv}
+} -result "[file join $tables after_count.tsv]:35: text after the closing row count"
+
+test table-no-header {a table of comments only fails} -body {
+    error_of {table no_header.tsv}
+} -result "[file join $tables no_header.tsv]: no header line"
+
+test table-no-rows {a table without rows fails} -body {
+    error_of {table no_rows.tsv}
+} -result "[file join $tables no_rows.tsv]: no rows"
+
 test table-missing-file {a missing table fails} -body {
     error_of {table absent.tsv}
 } -result "cannot read [file join $tables absent.tsv]"
@@ -123,6 +135,11 @@ proc check_rows {ft_qs} {
 test ft-check-inside {ratios just inside 0.8 and 1.25 pass, at the row nearest 1 mA/um^2} -body {
     list [lindex [rocsa::characterise::ft_check [check_rows 80.1]] 1] [lindex [rocsa::characterise::ft_check [check_rows 124.9]] 1]
 } -result {0.8009999999999999 1.249}
+
+test ft-check-order {the row nearest 1 mA/um^2 is taken whichever comes first} -body {
+    list [dict get [lindex [rocsa::characterise::ft_check [check_rows 100]] 0] jc_ma_um2] \
+        [dict get [lindex [rocsa::characterise::ft_check [lreverse [check_rows 100]]] 0] jc_ma_um2]
+} -result {1.02 1.02}
 
 test ft-check-low {a quasi-static estimate just below 0.8 of fT fails} -body {
     error_of {rocsa::characterise::ft_check [check_rows 79.9]}
@@ -159,6 +176,12 @@ test scaling-density {5.1 % in density fails, whichever Nx comes first} -body {
         [outcome {rocsa::characterise::scaling [scaled_peaks 18.98 350 {4 1}]}]
 } -result {fails fails}
 
+test scaling-groups {the greatest change is found in either corner, first or second} -body {
+    set shifted [lreplace [scaled_peaks 20 350] 3 3 [dict create corner slow_hot vce_v 1.2 nx 4 jc_ma_um2 18.954 ft_ghz 260]]
+    list [outcome {rocsa::characterise::scaling $shifted}] [outcome {rocsa::characterise::scaling [lreverse $shifted]}] \
+        [outcome {rocsa::characterise::scaling [scaled_peaks 21.02 350]}]
+} -result {fails fails fails}
+
 test scaling-ft {2.1 % in fT fails} -body {
     error_of {rocsa::characterise::scaling [scaled_peaks 20 357.35]}
 } -result {per-emitter scaling fails: peak density moves by 0.0 % (at most 5.0 %) and peak fT by 2.10 % (at most 2.00 %) between Nx values}
@@ -193,6 +216,14 @@ test run-nan {a point that is not a number fails} -body {
 test run-index {a point whose index is not a whole number fails} -body {
     error_of {run_rows "[string map {{point 0} {point 0.5}} $point0]\nh21 0 1.45\nend 1 saturated\n"}
 } -result "run: garbled line '[string map {{point 0} {point 0.5}} $point0]'"
+
+test run-first-end {a sweep that ends before its first point fails} -body {
+    error_of {run_rows "end 0 saturated\n"}
+} -result {run: the sweep ends before its first point}
+
+test run-no-forward {a point with no base current fails} -body {
+    error_of {run_rows "[string map {1.5E-08 0} $point0]\nh21 0 1.45\nend 1 saturated\n"}
+} -result {run: point 0 has no forward operation (ic 1.152E-05, ib 0, gm 0.000433)}
 
 test run-missing-gain {a point without its gain fails} -body {
     error_of {run_rows "$point0\n$point1\nh21 1 1.8\nend 2 saturated\n"}
@@ -236,18 +267,40 @@ test run-no-ngspice {without ngspice on the PATH the sweep fails} -body {
     without_tools {error_of {rocsa::characterise::sweep [list [typical]] 1.2 1 [run_name missing] 0.1152}}
 } -result {ngspice is not on the PATH}
 
+# a stand-in tool on the PATH ahead of the real ones
+proc stand_in {name text} {
+    set bin [scratch stand_in_$name]
+    rocsa::write_text [file join $bin $name] $text
+    file attributes [file join $bin $name] -permissions 0755
+    return $bin:$::env(PATH)
+}
+
 test run-failed {an ngspice that exits with an error fails the sweep, naming the run folder} -body {
-    set bin [scratch failing_bin]
-    rocsa::write_text [file join $bin ngspice] "#!/bin/sh\necho 'deliberate test failure' >&2\nexit 1\n"
-    file attributes [file join $bin ngspice] -permissions 0755
-    set saved $env(PATH)
-    set env(PATH) $bin:$saved
-    unset -nocomplain ::auto_execs
-    set message [error_of {rocsa::characterise::sweep [list [typical]] 1.2 1 [run_name failed] 0.1152}]
-    set env(PATH) $saved
-    unset -nocomplain ::auto_execs
-    set message
+    with_path [stand_in ngspice "#!/bin/sh\necho 'deliberate test failure' >&2\nexit 1\n"] {
+        error_of {rocsa::characterise::sweep [list [typical]] 1.2 1 [run_name failed] 0.1152}
+    }
 } -result "1 of 1 runs failed: ngspice failed in [run_folder_of failed]_typical_vce1.2_nx1 (see run.log there)"
+
+test run-error-stream {an error that ngspice prints on its error stream fails the run, though it exits with 0} -body {
+    with_path [stand_in ngspice "#!/bin/sh\necho 'Error: deliberate test error' >&2\nexit 0\n"] {
+        error_of {rocsa::characterise::sweep [list [typical]] 1.2 1 [run_name error_stream] 0.1152}
+    }
+} -result "1 of 1 runs failed: ngspice run in [run_folder_of error_stream]_typical_vce1.2_nx1: Error: deliberate test error"
+
+test area-missing {a kit without the HBT model file fails, naming it} -body {
+    set kit [scratch bare_kit]
+    file mkdir [file join $kit ihp-sg13g2]
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $kit
+    set message [error_of {rocsa::characterise::emitter_area}]
+    set env(PDK_ROOT) $saved
+    set message
+} -result "kit file missing: [file join $scratch_root bare_kit ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]"
+
+test command-options {a missing option value, an unknown option and an unknown corner each fail} -body {
+    list [error_of {rocsa::characterise::main --corner}] [error_of {rocsa::characterise::main --out}] \
+        [error_of {rocsa::characterise::main --fast}] [error_of {rocsa::characterise::main --corner nocorner}]
+} -result {{--corner needs a name} {--out needs a folder} {unknown option '--fast' (usage: rocsa characterise ?--corner NAME ...? ?--out FOLDER?)} {no corner 'nocorner' in the limits}}
 
 # one sweep, held against closed-form values and a second simulation
 
@@ -366,6 +419,16 @@ test closed-quasi-static {ft_qs is gm / 2 pi (Cbe + Ccb) of the same row} -body 
 test plot-no-gnuplot {without gnuplot on the PATH the figure fails} -body {
     without_tools {error_of {rocsa::characterise::plot $swept [file join $scratch_root npn13g2.svg]}}
 } -result {gnuplot is not on the PATH}
+
+test plot-no-rows {rows without VCE 1.2 V and Nx 1 give no figure and fail} -body {
+    error_of {rocsa::characterise::plot [lmap row $swept {dict set row nx 4}] [file join $scratch_root none.svg]}
+} -result {no rows at VCE 1.2 V and Nx 1 to plot}
+
+test plot-gnuplot-fails {a gnuplot that exits with an error fails the figure} -body {
+    with_path [stand_in gnuplot "#!/bin/sh\necho 'deliberate test failure'\nexit 1\n"] {
+        error_of {rocsa::characterise::plot $swept [file join $scratch_root failed.svg]}
+    }
+} -match glob -result {gnuplot failed on *plot.gp: deliberate test failure*}
 
 test ft-check-swept {the fT check holds on the sweep} -body {
     format %.2f [lindex [rocsa::characterise::ft_check $swept] 1]

@@ -55,8 +55,13 @@ proc outcome {script} {
 
 # a script run with PATH limited to an empty folder, as on a machine without the tools
 proc without_tools {script} {
+    return [uplevel 1 [list with_path [scratch empty_path] $script]]
+}
+
+# a script run with PATH set as given, for stand-in tools
+proc with_path {path script} {
     set saved $::env(PATH)
-    set ::env(PATH) [scratch empty_path]
+    set ::env(PATH) $path
     unset -nocomplain ::auto_execs
     set status [catch {uplevel 1 $script} message]
     set ::env(PATH) $saved

@@ -64,5 +64,13 @@ write wrong_count.tsv "the closing row count says one row more" $good [expr {[ll
 set cut [lrange $good 0 9]
 lset cut end [lrange [lindex $cut end] 0 end-1]
 write cut_row.tsv "the last row is cut short" $cut
+write no_rows.tsv "a header and no rows, counted as 0" {}
+write after_count.tsv "a row after the closing count" $good
+set channel [open [file join [file dirname [info script]] after_count.tsv] a]
+puts $channel [join [lindex $good 0] \t]
+close $channel
+set channel [open [file join [file dirname [info script]] no_header.tsv] w]
+puts $channel "# test table written by tables.tcl: comments only"
+close $channel
 set columns [lreplace $columns 11 11]
 write missing_column.tsv "the fT column is missing" [lmap row $good {lreplace $row 11 11}]
