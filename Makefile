@@ -1,12 +1,16 @@
 ROCSA := tclsh bin/rocsa
 
-.PHONY: all characterisation schematic benches layout test tcltest signoff clean
+.PHONY: all characterisation size schematic benches layout verify test tcltest signoff clean
 
-all: characterisation schematic benches layout
+all: characterisation size schematic benches layout
 
 # the committed table is written by a plain `rocsa characterise`; sign-off compares it with this one
 characterisation:
 	$(ROCSA) characterise --out build/characterisation
+
+# the committed sizing is written by `rocsa size specs/ppa5g.tcl`; sign-off compares it with this one
+size:
+	$(ROCSA) size specs/ppa5g.tcl --out build/size
 
 schematic:
 	$(ROCSA) schematic
@@ -21,12 +25,16 @@ layout: schematic
 test:
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(ROCSA) verify || status=1; \
 	signoff run signoff/ppa5g.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 tcltest:
 	tclsh tests/all.tcl
+
+verify:
+	$(ROCSA) verify
 
 signoff:
 	signoff run signoff/ppa5g.toml

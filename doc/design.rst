@@ -22,39 +22,37 @@ gnd          supply     ground and substrate
 Driver
 ------
 
-Each half has 18 unit input devices (npn13G2, Nx = 1) in parallel, each with its own rsil
-emitter resistor of 37.4 ohm, and 8 unit cascode devices whose bases sit on ``vb2``. The unit
-resistors add to 2.08 ohm per half. Splitting the degeneration per unit keeps the emitter
+Each half has 20 unit input devices (npn13G2, Nx = 1) in parallel, each with its own rsil
+emitter resistor of 40.0 ohm, and 6 unit cascode devices whose bases sit on ``vb2``. The unit
+resistors add to 2.0 ohm per half. Splitting the degeneration per unit keeps the emitter
 wiring out of the degeneration and ballasts the units against self-heating. The collector load
-is an rppd resistor to vcc, and a cmim from ``vb2`` to gnd sits at each half's cascode bases.
-The input array and the cascode array are drawn in common-centroid rows with a dummy unit at
-each row end.
+is an rppd resistor of 130 ohm to vcc, and a cmim from ``vb2`` to gnd sits at each half's cascode
+bases. The input array and the cascode array are drawn in common-centroid rows with a dummy
+unit at each row end. Resistor values in this document are at typical and 27 C.
 
 Bias cell
 ---------
 
 The reference is a delta-VBE core. Sixteen units (``qb``) with the rsil resistor ``r1`` in
 their emitter run against two diode units (``qa``) that a PMOS mirror feeds with four times the
-current, so the core current is VT ln(32) / R1, 44 uA at typical (95 mV across 2.16 kohm). The factor of four in
-the mirror lengthens the delta-VBE to 90 mV, which cuts the share of unit HBT mismatch in the
-reference current from 3.6 % to 2.2 %. An rhigh resistor from vcc to the core's base node
-keeps the core out of its zero-current state. Diode-connected units in series with the mirror
-drains hold every PMOS within 1.5 V of its well.
+current, so the core current is VT ln(32) / R1, 41 uA at typical (95 mV across 2.35 kohm). The
+factor of four in the mirror lengthens the delta-VBE to 90 mV, which cuts the share of unit HBT
+mismatch in the reference current from 3.6 % to 2.2 %. An rhigh resistor from vcc to the core's
+base node keeps the core out of its zero-current state. Diode-connected units in series with
+the mirror drains hold every PMOS within 1.5 V of its well.
 
-The input bias is a replica of two input units, each with its own 37.4 ohm emitter resistor
-and a cascode unit above it, fed with 16 times the core current from a PMOS mirror, so it runs
-at the current density of the input devices. An emitter follower copies the replica's collector
-node onto ``vb1``, which feeds the replica base through ``rrb`` and the input bases through
-the termination resistors. The loop is compensated at the replica collector by 5.4 pF in
-series with about 190 ohm (``crep``, ``rz``). The zero at 155 MHz sits near the loop's unity
-gain (160 MHz at typical, with 81 degrees of phase margin) and removes the ringing of ``vb1``
-seen with a plain capacitor. ``vb1`` has 2.7 pF to gnd, which
-makes the common-mode input resistive at RF.
+The input bias is a replica of two input units, each with its own emitter resistor and a
+cascode unit above it, fed with 16 times the core current from a PMOS mirror, so it runs at the
+current density of the input devices. An emitter follower copies the replica's collector node
+onto ``vb1``, which feeds the replica base through ``rrb`` and the input bases through the
+termination resistors. The loop is compensated at the replica collector by 5.4 pF in series
+with about 190 ohm (``crep``, ``rz``). ``vb1`` has 2.7 pF to gnd, which makes the common-mode
+input resistive at RF.
 
 The cascode base ``vb2`` is a shunt regulator. A PMOS mirror sources eight times the core
 current into ``vb2``, an rppd resistor ``r2`` carries a current set by ``qi5`` from ``vb2`` to the
-base of the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across ``r2``, near
-1.6 V. The shunt's reserve at rest, 114 uA at slow_hot on the schematic, is less than the
+base of the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across ``r2``, 1.75 V at
+typical. The shunt's reserve at rest is 93 uA at slow_hot in the sizer's budget, less than the
 cascode base current at the OP1dB drive (design review finding D4).
 
 Device characterisation
@@ -100,10 +98,68 @@ each end with its self-heating.
 Sizing
 ------
 
-``design/ppa5g/sizing.tcl`` holds the starting sizing, which ``rocsa size`` replaces. The supply
-current is held at the fast models at 80 C, where the delta-VBE reference draws the most, with
-room for the bias cell's mismatch. The replica's own unit mismatch moves both halves the same
-way and is the largest term (about 0.7 mA of the 0.9 mA sigma at the fast models at 80 C).
+``rocsa size specs/ppa5g.tcl`` writes ``design/ppa5g/sizing.tcl`` and the prediction
+``design/ppa5g/prediction.tsv``. The specification names the band, the ports, the margins that
+the budget keeps on each binding row, the levers and the parts that are not sized. The limits
+are read from the locked limits file.
+
+The budget is worked at the three locked corners, and the supply current also at every
+corner's models at -40, 27 and 80 C. Each case takes the npn13G2 table of its corner and a kit
+probe run at its own temperature, which gives the value of every resistor and cmim that the
+sizing draws, the HBT's series resistances, the gate voltage and output conductance of the
+mirror PMOS and the VBE of a diode-connected unit. A case at a temperature that the table does
+not hold moves the table's VBE by the probed diode's change between the two temperatures. The
+budget solves the DC operating point of both cells (delta-VBE core, replica and follower,
+cascode base regulator, both halves), then a hybrid-pi network of a half in differential and
+common mode for the gain, input match and mu from 1 to 20 GHz. OP1dB comes from one period of
+the collector voltage: each input unit follows the table's VBE curve over its degeneration, the
+average current rises with the drive and lowers the DC collector voltage through Rc, and the
+collector cannot fall below the cascode emitter plus 0.2 V. The peak VCE of the input and
+cascode devices come from that period through the cascode relation of the lecture, and OIP3
+from the degenerated exponential, whose third-order term vanishes at a loop gain of 0.5.
+
+The current is not a lever. For every setting the reference ``r1`` is solved so that the case
+that draws the most, with a mismatch allowance of 3 sigma (16.1 % for the two-unit replica, from
+the 300-sample study of design review finding D3), sits 0.2 mA below the 20 mA row. ``r2`` is
+solved for the cascode base at typical, the termination for a 50 ohm half at 5.5 GHz, the
+coupling capacitors for a reactance of at most 10 ohm at 5150 MHz, and the cascode count for a
+quiescent current of half the peak-fT current of VCE 1.0 V, so that the class AB peak reaches
+that density. The levers are then moved in this order until every row clears its margin:
+
+1. input units, from the count at the peak-fT density (raised to the least count whose unit
+   resistor can be drawn) in steps of four, so that every common-centroid row holds whole ABBA
+   groups;
+2. the degeneration, from 2.0 ohm per half down to 1.4 ohm;
+3. the cascode base, from 1.75 V down to 1.55 V, for OP1dB and peak VCE;
+4. the collector load, from 130 ohm up to 170 ohm.
+
+The run of this commit moves the input units from 8 to 20 (16 falls short of the gain margin at
+slow_hot) and needs no other lever. Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
+
+=================  ========  ========  =========  ==============
+figure             typical   slow_hot  fast_cold  bar
+=================  ========  ========  =========  ==============
+gain (dB)          12.92     11.24     15.20      at least 11.0
+OP1dB (dBm)        4.24      4.37      4.14       at least 4.0
+OIP3 (dBm)         17.22     16.82     17.39      at least 14.0
+icc (mA)           14.37     12.88     16.12      see below
+peak VCE (V)       0.96      0.95      0.97       at most 1.3
+lv MOS at rest (V) 0.91      1.00      0.79       at most 1.3
+mu, differential   1.99      1.81      2.14       at least 1.101
+mu, common mode    1.27      1.32      1.25       at least 1.101
+=================  ========  ========  =========  ==============
+
+The most current is drawn with the fast models at 80 C, 17.03 mA, or 19.78 mA with the
+allowance. The peak VCE is the input device's, 0.96 V at typical, against 0.67 V for the
+cascode.
+
+``rocsa verify`` holds the prediction against ngspice on the schematic. The budget's operating
+point is within 1 % of ngspice's supply current with the fast models at 80 C, and within 20 mV
+of ``vb1``, ``vb2`` and the input device's VBC at fast_cold (tests/size.test). Known
+approximations: the large-signal period uses the table's static VBE curve, whose slope holds
+the device's self-heating, so its small-signal limit lies about 7 % above the isothermal one
+(the compression is taken against its own small-signal limit); ``vb2`` is held fixed under
+drive, although it sags (finding D4); OIP3 leaves out the cascode and the load.
 
 Figures
 -------

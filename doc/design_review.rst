@@ -28,24 +28,29 @@ Plan review
      - serious
      - Delta-VBE reference, whose PTAT slope cancels most of rsil's coefficient. Every bias
        branch is in the netlist that the sign-off simulates.
-     - Rows supply_current and supply_current_temperature on the extracted netlists, every
-       corner. The sizer's corner budget waits for ``rocsa size``.
+     - The corner budget of ``rocsa size`` counts every bias branch and holds the supply current
+       at every corner's models at -40, 27 and 80 C with a 3 sigma mismatch allowance. Rows
+       supply_current and supply_current_temperature on the extracted netlists, every corner.
+       tests/size.test supply-fast-hot holds the budget's current against ngspice within 1 %.
    * - 2
      - With ten input units per half no current met both the supply row at fast_cold and the
        gain row at slow_hot.
      - serious
-     - 18 input units per half, the cascode base near 1.6 V, and the current held at the fast
-       models at 80 C.
-     - Row gain at slow_hot on the extracted netlist. The sizer test waits for ``rocsa size``.
+     - The sizer works at every corner and moves the input units until the slow_hot gain clears
+       its margin, which takes 20 units per half; the current is held at the fast models at 80 C.
+     - tests/size.test finding-2 (ten units at the supply ceiling fall short of the gain row at
+       slow_hot in the sizer's own budget), and row gain at slow_hot on the extracted netlist.
    * - 3
      - A 2 ohm degeneration cannot be drawn as one fixed resistor, rsil rises 0.34 dB worth at
        slow_hot, and emitter wiring adds to it.
      - serious
-     - One rsil resistor per input unit (37.4 ohm each), so the wiring of a shared emitter bus
-       is no longer in the degeneration. The extracted contacts of each unit still add to it
-       (design review finding D2).
-     - Row gain at slow_hot after extraction. The sizer's prediction against the extracted
-       netlist waits for ``rocsa size``.
+     - One rsil resistor per input unit (40.0 ohm each at typical), so the wiring of a shared
+       emitter bus is no longer in the degeneration. The sizer takes each unit's value at every
+       corner from the kit's rsil model at that corner's temperature. The extracted contacts of
+       each unit still add to it (design review finding D2).
+     - tests/size.test finding-3 (the slow_hot unit against the closed form of the kit's rsil
+       subcircuit and model card at 80 C), tests/kit.test resistor-slow-hot, and row gain at
+       slow_hot after extraction.
    * - 4
      - A PMOS whose well sits at vcc and whose drain feeds a 0.88 V node sees more than 1.5 V
        from drain to well.
@@ -60,7 +65,9 @@ Plan review
      - The characterisation table holds VBE, beta, gm, the capacitances and fT at every
        locked corner and at VCE 0.5 to 1.5 V.
      - tests/characterise.test holds the table's figures against a second simulation and
-       closed-form values. The sizer's fast_cold VBC test waits for ``rocsa size``.
+       closed-form values. tests/size.test finding-5 holds the sizer's ``vb1``, ``vb2`` and input
+       VBC at fast_cold against ngspice within 20 mV, and ``rocsa verify`` prints every node and
+       HBT voltage of the prediction beside ngspice at every corner.
    * - 6
      - Shorting the degeneration never fails stability and fails OIP3 only through the bias
        shift at fast_cold.
@@ -90,7 +97,8 @@ Plan review
    * - 10
      - Peak VCE at the OP1dB drive is set by the input device, not the cascode.
      - minor
-     - The sizer predicts both.
+     - The sizer predicts both (``vce_peak_in_v`` and ``vce_peak_cas_v`` in the prediction, 0.96 V
+       and 0.67 V at typical).
      - Row vce_peak waits for the p1db bench.
    * - 11
      - The cascode base must source about 0.15 mA at the OP1dB drive, and a short window does
@@ -165,16 +173,17 @@ that netlist; none of them is from the sign-off run.
        17.30 mA and a sigma of 0.93 mA, so mean plus 3 sigma is 20.07 mA, and three samples
        exceed 20 mA. The 30 samples of the locked row reach 19.32 mA.
      - serious
-     - Open. The sigma is set by the two-unit replica. More replica units at the same density
-       cost about 0.5 mA each, which the slow_hot gain cannot spare with this sizing. The
-       sizer must hold the current at a 3 sigma allowance.
+     - The sizer holds the current at a 3 sigma allowance (16.1 % with two replica units), so the
+       fast models at 80 C are budgeted at 17.03 mA, 19.78 mA with the allowance. The 300-sample
+       study has not been repeated on this sizing.
      - Row supply_current_mismatch (30 samples). The 300-sample study waits for ``make more``.
    * - D4
      - The ``vb2`` shunt carries 114 uA at slow_hot at rest, less than the driven base current,
        so ``vb2`` sags from 1.50 V to 1.31 V at the OP1dB drive. OP1dB still reaches +5.3 dBm.
      - minor
      - Open. The mirror into ``vb2`` stays at eight units until the p1db bench measures the
-       sag with its settling check; more units cost about 44 uA each at typical.
+       sag with its settling check; more units cost about 41 uA each at typical. With the
+       sizing of ``rocsa size`` the reserve is 93 uA at slow_hot in the budget.
      - Waits for the p1db bench's settling check.
    * - D5
      - The design text gave 3.6 pF for ``crep`` (it is 5.4 pF) and about 50 uA for the core

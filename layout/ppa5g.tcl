@@ -6,7 +6,7 @@ namespace eval layout {
     # The ptap rings stand 0.4 um off the unit outlines. A ring 0.05 um off leaves its pSD 0.02 um
     # from the units' pSD, which fails pSD.b where an outline corner meets the ring.
     variable driver_ring_gap 0.4
-    # unit rsil centre from its row: EXTBlock 0.31 um off the unit's pSD, GatPoly 0.9 um off TRANS
+    # least unit rsil centre from its row: EXTBlock 0.31 um off the unit's pSD, GatPoly 0.9 um off TRANS
     variable driver_resistor_offset 6.3
     # TopMetal1 as wide as the pad of a stack, so that no notch is left beside it (TM1.b)
     variable driver_top_width 2.84
@@ -150,7 +150,10 @@ proc layout::driver_inputs {y_bottom} {
     lassign [dict get $layout::pins($cell) outline] - - - - resistor_top
     lassign [dict get $layout::pins($cell) P] - - pad_low - pad_high
 
-    set ground_near [expr {$driver_resistor_offset + $resistor_top + 0.2}]
+    # a longer unit resistor moves out, so that its EXTBlock keeps 0.31 um from the units' pSD
+    set offset [snap [expr {max($driver_resistor_offset, 3.33 + 0.31 + $resistor_top + 0.05)}]]
+
+    set ground_near [expr {$offset + $resistor_top + 0.2}]
     set ground_far [expr {$ground_near + 2.4}]
     set y_middle [expr {$y_bottom + $ground_far + $driver_row_spacing / 2.0}]
     set ring_x1 [expr {[lindex $xs end] + 3.35 + $driver_ring_gap}]
@@ -196,13 +199,13 @@ proc layout::driver_inputs {y_bottom} {
 
             # emitter strap to the unit's own resistor on the inner side
             set x_resistor [expr {$x - $side * 0.6}]
-            set y_resistor [expr {$row_y + $out * $driver_resistor_offset}]
+            set y_resistor [expr {$row_y + $out * $offset}]
             resistor $kind rdeg_${half}_$number $x_resistor $y_resistor $resistor_w $resistor_l $orient
             rect metal2 [expr {$x_resistor - 0.4}] $row_y [expr {$x_resistor + 0.4}] \
-                [expr {$row_y + $out * ($driver_resistor_offset - $pad_high)}]
+                [expr {$row_y + $out * ($offset - $pad_high)}]
 
             # far end into the ground bus
-            rect metal2 [expr {$x_resistor - 0.43}] [expr {$row_y + $out * ($driver_resistor_offset + $pad_low)}] \
+            rect metal2 [expr {$x_resistor - 0.43}] [expr {$row_y + $out * ($offset + $pad_low)}] \
                 [expr {$x_resistor + 0.43}] [expr {$ground_y1 + $out * 0.2}]
         }
 

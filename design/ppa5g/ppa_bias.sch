@@ -207,7 +207,7 @@ N 980 690 980 710 {lab=r1}
 C {devices/lab_pin.sym} 980 710 0 1 {name=l87 sig_type=std_logic lab=r1}
 N 980 660 1000 660 {lab=gnd}
 C {devices/lab_pin.sym} 1000 660 0 1 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1280 660 0 0 {name=r1 model=rsil spiceprefix=X b=0 w=0.5u l=156u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 1280 660 0 0 {name=r1 model=rsil spiceprefix=X b=0 w=0.5u l=173.33u m=1 body=gnd}
 N 1280 630 1280 610 {lab=r1}
 C {devices/lab_pin.sym} 1280 610 0 1 {name=l89 sig_type=std_logic lab=r1}
 N 1280 690 1280 710 {lab=gnd}
@@ -415,7 +415,7 @@ N 980 1570 980 1590 {lab=qr_e1}
 C {devices/lab_pin.sym} 980 1590 0 1 {name=l179 sig_type=std_logic lab=qr_e1}
 N 980 1540 1000 1540 {lab=gnd}
 C {devices/lab_pin.sym} 1000 1540 0 1 {name=l180 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1280 1540 0 0 {name=rrdeg_1 model=rsil spiceprefix=X b=0 w=1u l=4.15u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 1280 1540 0 0 {name=rrdeg_1 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
 N 1280 1510 1280 1490 {lab=qr_e1}
 C {devices/lab_pin.sym} 1280 1490 0 1 {name=l181 sig_type=std_logic lab=qr_e1}
 N 1280 1570 1280 1590 {lab=gnd}
@@ -429,7 +429,7 @@ N 1620 1570 1620 1590 {lab=qr_e2}
 C {devices/lab_pin.sym} 1620 1590 0 1 {name=l185 sig_type=std_logic lab=qr_e2}
 N 1620 1540 1640 1540 {lab=gnd}
 C {devices/lab_pin.sym} 1640 1540 0 1 {name=l186 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 0 1760 0 0 {name=rrdeg_2 model=rsil spiceprefix=X b=0 w=1u l=4.15u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 0 1760 0 0 {name=rrdeg_2 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
 N 0 1730 0 1710 {lab=qr_e2}
 C {devices/lab_pin.sym} 0 1710 0 1 {name=l187 sig_type=std_logic lab=qr_e2}
 N 0 1790 0 1810 {lab=gnd}
@@ -573,7 +573,7 @@ N 340 2390 340 2370 {lab=vcc}
 C {devices/lab_pin.sym} 340 2370 0 1 {name=l247 sig_type=std_logic lab=vcc}
 N 340 2420 360 2420 {lab=vcc}
 C {devices/lab_pin.sym} 360 2420 0 1 {name=l248 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 640 2420 0 0 {name=r2 model=rppd spiceprefix=X b=0 w=0.5u l=7.8u m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 640 2420 0 0 {name=r2 model=rppd spiceprefix=X b=0 w=0.5u l=10.87u m=1 body=gnd}
 N 640 2390 640 2370 {lab=vb2}
 C {devices/lab_pin.sym} 640 2370 0 1 {name=l249 sig_type=std_logic lab=vb2}
 N 640 2450 640 2470 {lab=t}

@@ -1,29 +1,28 @@
-# Starting sizing of ppa5g and ppa_bias. `rocsa size` replaces this file with one that it
-# writes from the characterisation table and the locked limits.
-# Lengths and widths in micrometres, counts in unit npn13G2 devices (Nx = 1).
+# ppa5g and ppa_bias, written by rocsa size specs/ppa5g.tcl; rerun it rather than editing this file
+# lengths and widths in um, counts in unit npn13G2 devices (Nx = 1)
 
-# driver, per half; the degeneration is one resistor per input unit
-set input_units 18
-set cascode_units 8
+# driver
+set input_units 20
+set cascode_units 6
 set input_dummies 2
 set cascode_dummies 2
-set degeneration {kind rsil w 1 l 4.15}
-set termination {kind rppd w 10 l 1.65}
-set load {kind rppd w 10 l 5.2}
+set degeneration {kind rsil w 1 l 4.52}
+set termination {kind rppd w 10 l 1.69}
+set load {kind rppd w 10 l 4.74}
 set coupling_cap {w 26 l 26 units 4}
 set cascode_base_cap {w 20 l 20}
 set supply_cap {w 20 l 20 units 4}
 
-# delta-VBE reference, I0 = VT ln(core_mirror_units * core_large_units / core_small_units) / R1
+# delta-VBE reference
 set core_small_units 2
 set core_large_units 16
 set core_mirror_units 4
-set reference {kind rsil w 0.5 l 156}
+set reference {kind rsil w 0.5 l 173.33}
 set startup {kind rhigh w 0.5 l 115}
 set mirror {w 10 l 1}
 set level_shift_units 1
 
-# input bias: replica_units input units with their own degeneration, at the input units' current density
+# input bias replica
 set replica_units 2
 set replica_mirror_units 16
 set replica_base {kind rppd w 0.5 l 1.2}
@@ -32,8 +31,8 @@ set replica_zero {kind rppd w 2 l 1.2}
 set buffer_sink_units 1
 set input_bias_cap {w 30 l 30 units 2}
 
-# cascode base: shunt regulator at VBE + I R2
+# cascode base regulator
 set cascode_mirror_units 8
 set cascode_sink_units 2
-set cascode_drop {kind rppd w 0.5 l 7.8}
+set cascode_drop {kind rppd w 0.5 l 10.87}
 set cascode_bias_cap {w 10 l 10}

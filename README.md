@@ -18,8 +18,8 @@ described in `doc/design.rst`.
 
 Two commands do all set-up and work, from the project root:
 
-    make         # every view of ppa5g from source: device table, schematics, netlists, benches, GDS
-    make test    # the Tcl tests, then `signoff run signoff/ppa5g.toml`, then the pending list
+    make         # every view of ppa5g from source: device table, sizing, schematics, netlists, benches, GDS
+    make test    # the Tcl tests, `rocsa verify`, then `signoff run signoff/ppa5g.toml`, then the pending list
 
 `bin/rocsa` is the tool itself (`tclsh bin/rocsa help`). Its steps read and write files, so each
 can be run alone:
@@ -27,9 +27,12 @@ can be run alone:
 | command | writes |
 |---|---|
 | `rocsa characterise` | `characterisation/npn13g2.tsv`, `npn13g2_peak.tsv` and `doc/figures/npn13g2.svg` through ngspice and gnuplot (`--out FOLDER` writes them there, as `make` does in `build/characterisation`) |
+| `rocsa size specs/ppa5g.tcl` | `design/ppa5g/sizing.tcl` and `design/ppa5g/prediction.tsv` from the specification, the characterisation, the kit's device values at every corner and the locked limits, and prints the corner budget (`--out FOLDER` writes them there, as `make` does in `build/size`) |
+| `rocsa relations` | prints the cascode peak-voltage, conduction-angle, subcarrier and bond-wire relations |
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
 | `rocsa benches` | `benches/dc.spice`, `benches/sparam.spice` |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
+| `rocsa verify` | runs the sparam bench and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice (`make test` runs it) |
 
 ## Sign-off
 
@@ -37,8 +40,8 @@ The sign-off is the machine's `signoff` command, configured in `signoff/ppa5g.to
 includes the locked limits `signoff/ppa5g.limits.toml`. It runs the kit's DRC and LVS, extracts
 parasitics, runs the benches on the extracted netlists at the three corners and in mismatch
 samples, and holds every figure against the specification. It also checks that the committed
-characterisation table and figure equal the ones that `make` has just built, and that the
-planted faults under `tests/faults` are caught. Only a last line of `SIGNOFF PASS`
+characterisation table and figure, the sizing and its prediction equal the ones that `make` has
+just built, and that the planted faults under `tests/faults` are caught. Only a last line of `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which `make test` prints, and no release is cut while that file holds a row.
 
@@ -55,7 +58,8 @@ fails with the name of any tool that is missing from the PATH.
 |---|---|
 | `bin/rocsa`, `rocsa/` | the tool |
 | `characterisation/` | the npn13G2 table and its peak-fT picks (written by `rocsa characterise`) |
-| `design/ppa5g/` | sizing, schematics and symbols (written by `rocsa schematic`) |
+| `specs/` | the specification that `rocsa size` sizes against |
+| `design/ppa5g/` | sizing and prediction (written by `rocsa size`), schematics and symbols (written by `rocsa schematic`) |
 | `layout/` | Magic Tcl layout scripts and the GDS post-step |
 | `benches/` | bench decks (written by `rocsa benches`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
