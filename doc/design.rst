@@ -164,37 +164,27 @@ drive, although it sags (finding D4); OIP3 leaves out the cascode and the load.
 Figures
 -------
 
-Schematic figures from ``signoff sim signoff/ppa5g.toml dc --schematic`` and ``signoff sim
-signoff/ppa5g.toml sparam --schematic --samples 0`` on the sizing of this commit:
-
-============  ==========  ==========  ===========  ===========  ==============
-corner        icc (mA)    gain (dB)   mu diff.     mu common    s11 (dB)
-============  ==========  ==========  ===========  ===========  ==============
-typical       14.5        12.74       1.94         1.45         -14.4
-slow_hot      13.0        11.07       1.84         1.43         -13.8
-fast_cold     16.2        15.00       2.03         1.61         -14.5
-============  ==========  ==========  ===========  ===========  ==============
-
-With the fast models at 80 C the supply current is 17.2 mA, and the largest of 30 mismatch
-samples there is 19.3 mA.
+``rocsa verify`` at commit 9ff3a24 runs the sparam bench on the schematic at typical: 12.88 dB
+against the predicted 12.92 dB. Its operating points at every corner lie within 3 mV of the
+prediction on every node and HBT voltage at typical.
 
 Figures of the sign-off run (``signoff run signoff/ppa5g.toml``, SIGNOFF OPEN) on the extracted
-netlists of the layout at commit 4bb773d, which this landing keeps unchanged:
+netlists of the layout at commit 9ff3a24:
 
-============  ==========  ==========  ===========  ===========  ==========  ===========
-corner        icc (mA)    gain (dB)   mu diff.     mu common    s11 (dB)    imbal. (dB)
-============  ==========  ==========  ===========  ===========  ==========  ===========
-typical       13.95       12.65       1.54         1.25         -9.7        0.006
-slow_hot      12.59       11.03       1.49         1.25         -9.1        0.007
-fast_cold     15.29       14.64       1.60         1.25         -10.3       0.005
-============  ==========  ==========  ===========  ===========  ==========  ===========
+============  ==========  ==========  ===========  ===========  ==========
+corner        icc (mA)    gain (dB)   mu diff.     mu common    s11 (dB)
+============  ==========  ==========  ===========  ===========  ==========
+typical       13.96       12.86       1.47         1.25         -9.0
+slow_hot      12.54       11.20       1.44         1.26         -8.5
+fast_cold     15.41       14.92       1.52         1.25         -9.6
+============  ==========  ==========  ===========  ===========  ==========
 
-With the fast models at 80 C the supply current is 16.66 mA, and the largest of 30 mismatch
-samples there is 18.39 mA (limit 20 mA). The lowest gain of 30 mismatch samples at typical is
-12.42 dB, and the gain imbalance is 0.46 dB at 3 sigma. The input match misses its stretch
-row of -10 dB at typical and slow_hot (design review finding E4), and mu from 1 MHz misses
-the stretch row of 1.001 by reaching 1.000003 at 1 MHz, where the AC-coupled ports are nearly
-lossless.
+With the fast models at 80 C the supply current is 16.68 mA, and the largest of 30 mismatch
+samples there is 18.36 mA (limit 20 mA). The extracted supply current lies about 3 % below the
+budget's, which is worked on the schematic. The lowest gain of 30 mismatch samples at typical
+is 12.52 dB, and the gain imbalance is 0.32 dB at 3 sigma. The input match misses its stretch
+row of -10 dB at every corner (design review finding E4), and mu from 1 MHz misses the stretch
+row of 1.001 by reaching 1.000003 at 1 MHz, where the AC-coupled ports are nearly lossless.
 
 Layout
 ------

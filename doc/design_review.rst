@@ -272,5 +272,7 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        run after extraction), but on the schematic it costs 0.9 dB of gain and leaves 10.2 dB
        at slow_hot, where the row's margin is 1.0 dB. Two coupling units instead of four make
        the schematic's s11 worse (-11.5 dB against -14.5 dB at fast_cold) and cost 0.2 dB of
-       gain. A shunt inductor is the fix; it is a block that the project has not drawn.
+       gain. A shunt inductor is the fix; it is a block that the project has not drawn. With
+       the 20 input units per half that ``rocsa size`` chose, s11 after extraction is -9.0 dB
+       at typical and -8.5 dB at slow_hot (sign-off run at commit 9ff3a24).
      - Stretch row input_match, printed as missed.
