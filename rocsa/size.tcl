@@ -44,13 +44,13 @@ proc rocsa::size::load_spec {path} {
     foreach name {centre load source supply mismatch_sigma_unit mismatch_allowance_sigma vce_saturation cascode_peak_ratio
                   degeneration_width load_width termination_width reference_width cascode_drop_width
                   coupling_reactance coupling_unit steps} {
-        if {![positive [dict get $spec $name]]} {
+        if {![rocsa::sizing::positive [dict get $spec $name]]} {
             rocsa::fail "$path: $name = '[dict get $spec $name]' is not a positive number"
         }
     }
     foreach name {band stability} {
         set pair [dict get $spec $name]
-        if {[llength $pair] != 2 || ![positive [lindex $pair 0]] || ![positive [lindex $pair 1]]
+        if {[llength $pair] != 2 || ![rocsa::sizing::positive [lindex $pair 0]] || ![rocsa::sizing::positive [lindex $pair 1]]
             || [lindex $pair 0] >= [lindex $pair 1]} {
             rocsa::fail "$path: $name must be two rising frequencies, not '$pair'"
         }
@@ -71,10 +71,10 @@ proc rocsa::size::load_spec {path} {
             rocsa::fail "$path: lever $name must be {start last step}"
         }
         lassign $lever start last step
-        if {!($name eq "input_units" && $start eq "auto") && ![positive $start]} {
+        if {!($name eq "input_units" && $start eq "auto") && ![rocsa::sizing::positive $start]} {
             rocsa::fail "$path: lever $name starts at '$start'"
         }
-        if {![positive $last] || ![positive $step]} {
+        if {![rocsa::sizing::positive $last] || ![rocsa::sizing::positive $step]} {
             rocsa::fail "$path: lever $name has a last value or step that is not positive"
         }
     }
@@ -82,10 +82,6 @@ proc rocsa::size::load_spec {path} {
         rocsa::fail "$path: fixed is garbled"
     }
     return $spec
-}
-
-proc rocsa::size::positive {value} {
-    return [expr {[rocsa::decimal $value] && $value > 0}]
 }
 
 # characterisation table

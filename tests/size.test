@@ -225,6 +225,31 @@ test cascodes-edges {the cascode count is the even count that holds the rest cur
         [rocsa::size::cascodes_for [dict create corners [dict create typical $low slow_hot [dict create op [dict create ic_in $past]]]] $peaks $spec 18]
 } -result {6 8}
 
+test mos-greatest {the largest lv MOS voltage is found on whichever mirror drain stands lowest, in both orders} -body {
+    set nodes {vcc 2.5 xbias.pg 1.8 xbias.ya 1.6 xbias.x 1.6 vb2 1.7}
+    list [format %.3f [rocsa::size::mos_vmax [dict replace $nodes xbias.ya 0.95]]] \
+        [format %.3f [rocsa::size::mos_vmax [dict replace $nodes xbias.x 0.95]]] \
+        [format %.3f [rocsa::size::mos_vmax $nodes]]
+} -result {1.550 1.550 0.900}
+
+test hbt-terminals {VBE, VCE and VBC of a group come from its collector, base and emitter nets with their signs} -body {
+    set nodes [dict create vcc 2.5 gnd 0.0 mid_p 0.7 b_p 0.9 qin_p_e1 0.02 c_p 1.6 vb2 1.75]
+    foreach name {xbias.pg xbias.xb xbias.nb xbias.r1 xbias.ya xbias.x xbias.y xbias.vb1r xbias.qr_e1 xbias.hc xbias.t xbias.sc vb1} {
+        dict set nodes $name 1.0
+    }
+    set voltages [rocsa::size::hbt_voltages $nodes]
+    list [lmap key {vbe vce vbc} {format %.2f [dict get $voltages qin_p $key]}] \
+        [lmap key {vbe vce vbc} {format %.2f [dict get $voltages qcas_p $key]}]
+} -result {{0.88 0.68 0.20} {1.05 0.90 0.15}}
+
+test peak-nearest {the cascode takes the peak-fT pick at VCE 1.0 V, or the highest sweep below it, in both orders} -body {
+    set a {corner typical vce_v 0.75 nx 1 ic_ma_per_emitter 2.0}
+    set b {corner typical vce_v 1.0 nx 1 ic_ma_per_emitter 2.5}
+    set c {corner typical vce_v 1.2 nx 1 ic_ma_per_emitter 2.6}
+    list [rocsa::size::peak_current [list $a $b $c] typical] [rocsa::size::peak_current [list $c $b $a] typical] \
+        [rocsa::size::peak_current [list $c $a] typical] [outcome {rocsa::size::peak_current [list $c] typical}]
+} -result {2.5 2.5 2.0 fails}
+
 # the budget's own cases
 
 test operating-point-regulator {a cascode drop that would lift vb2 past its mirror's reach fails} -body {
