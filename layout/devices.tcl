@@ -231,6 +231,17 @@ proc layout::label {text shape} {
     return $shape
 }
 
+# A label over a placed cell's metal does not attach in every tool, so the label sits on a
+# patch of the same metal, painted inside the shape, which changes neither DRC nor the nets.
+proc layout::net_label {text shape {size 0.4}} {
+    lassign $shape layer x1 y1 x2 y2
+    lassign [centre $shape] x y
+    set half_x [expr {min($x2 - $x1, $size) / 2.0}]
+    set half_y [expr {min($y2 - $y1, $size) / 2.0}]
+    return [label $text [rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
+                             [expr {$x + $half_x}] [expr {$y + $half_y}]]]
+}
+
 # device cells
 
 proc layout::token {value} {

@@ -62,7 +62,8 @@ proc layout::driver_row {prefix row xs left units row_y orient ring_x1 counters_
             continue
         }
         set half [lindex $halves $index]
-        set number [dict incr counters $half]
+        dict incr counters $half
+        set number [dict get $counters $half]
         set unit [npn q${prefix}_${half}_$number $x $row_y $orient]
         lappend placed [list $unit $half $number $x $side]
     }
@@ -201,8 +202,9 @@ proc layout::driver_inputs {y_bottom} {
             set x_resistor [expr {$x - $side * 0.6}]
             set y_resistor [expr {$row_y + $out * $offset}]
             resistor $kind rdeg_${half}_$number $x_resistor $y_resistor $resistor_w $resistor_l $orient
-            rect metal2 [expr {$x_resistor - 0.4}] $row_y [expr {$x_resistor + 0.4}] \
-                [expr {$row_y + $out * ($offset - $pad_high)}]
+            set strap [rect metal2 [expr {$x_resistor - 0.4}] $row_y [expr {$x_resistor + 0.4}] \
+                           [expr {$row_y + $out * ($offset - $pad_high)}]]
+            net_label qin_${half}_e$number $strap
 
             # far end into the ground bus
             rect metal2 [expr {$x_resistor - 0.43}] [expr {$row_y + $out * ($offset + $pad_low)}] \
@@ -363,6 +365,13 @@ proc layout::driver_draw {} {
     # rings joined on Metal1
     rect metal1 $cas_x1 $in_y2 $cas_x2 $cas_y1
 
+    # inner nets of the driver, named for probes
+    foreach half {p n} {
+        net_label mid_$half [dict get $inputs mid_$half]
+        net_label c_$half [dict get $cascodes c_$half]
+        net_label b_$half [dict get $inputs base_lower_$half]
+    }
+
     # cascode emitters from the channel buses: lower row outer side, upper row inner side
     set straps {}
     foreach unit [dict get $cascodes units] {
@@ -515,7 +524,12 @@ proc layout::driver_draw {} {
     set trunk(gnd) [list [expr {$x_channel + 11.0}] metal7 4.0]
     set x_bias [expr {$x_channel + 15.0}]
     place ppa_bias xbias $x_bias 0
-    set bias [moved $layout::cell_ports(ppa_bias) $x_bias 0]
+    set bias [moved [dict remove $layout::cell_ports(ppa_bias) nets] $x_bias 0]
+
+    # inner nets of the bias cell under their flat names, the schematic's instance being Xxbias
+    dict for {net shape} [moved [dict get $layout::cell_ports(ppa_bias) nets] $x_bias 0] {
+        net_label xxbias_$net $shape
+    }
     lassign [dict get $bias outline] - - - - bias_y2
 
     # supply capacitor above the bias cell
@@ -540,7 +554,7 @@ proc layout::driver_draw {} {
     rect metal3 $v_x1 $f1 $v_x2 $f2
     via metal3 metal4 -0.6 $f1 0.6 $f2
     set feed(vb1) {-2.2 -0.2}
-    rect metal4 -0.6 -2.2 0.6 $f2
+    net_label vb1 [rect metal4 -0.6 -2.2 0.6 $f2]
     rect metal4 -0.6 -2.2 [lindex $trunk(vb1) 0] -0.2
     set feed(vb2) [list [expr {$vb2_y - 0.5}] [expr {$vb2_y + 0.5}]]
     rect metal3 $cas_x2 [lindex $feed(vb2) 0] [lindex $trunk(vb2) 0] [lindex $feed(vb2) 1]

@@ -168,6 +168,7 @@ proc layout::bias_stacked {upper lower} {
 
 proc layout::bias_draw {} {
     variable bias_risers {}
+    set nets [dict create]
     set edge 0.1
     set ring 1.0
     set ring_middle [expr {$edge + $ring / 2.0}]
@@ -284,7 +285,7 @@ proc layout::bias_draw {} {
     rect metal1 $x1 $y1 $x2 $y2
     lassign [centre [dict get $first E]] x1 y
     lassign [centre [dict get $last E]] x2 -
-    rect metal2 $x1 [expr {$y + 2.8}] $x2 [expr {$y + 3.2}]
+    dict set nets y [rect metal2 $x1 [expr {$y + 2.8}] $x2 [expr {$y + 3.2}]]
     lassign [bias_base_out $first] - x1 y1 x2 -
     set rrb_x [expr {($x1 + $x2) / 2}]
     set rrb_top $y1
@@ -294,11 +295,11 @@ proc layout::bias_draw {} {
     set qh [lindex $lower $replica+1]
     set qds [lindex $upper $replica+2]
     set qs [lindex $lower $replica+2]
-    foreach {diode unit net} [list $qdh $qh vcc $qds $qs vb2] {
+    foreach {diode unit net between} [list $qdh $qh vcc hc $qds $qs vb2 sc] {
         bias_diode $diode
         lassign [bias_collector_up $diode] - x1 y1 x2 -
         bias_riser $buses $net [expr {($x1 + $x2) / 2}] $y1
-        bias_stacked $diode $unit
+        dict set nets $between [bias_stacked $diode $unit]
     }
     lassign [bias_base_out $qh] - x1 y1 x2 -
     bias_riser $buses x [expr {($x1 + $x2) / 2}] $y1
@@ -449,7 +450,7 @@ proc layout::bias_draw {} {
     set middle [expr {($x1 + $x2) / 2}]
     set end_y [expr {($y1 + $y2) / 2}]
     set x [dict get $join_x r1]
-    bias_vertical metal4 $x [expr {$end_y - 0.3}] [expr {[dict get $tracks [expr {$rows - 1}] r1] + 0.25}]
+    dict set nets r1 [bias_vertical metal4 $x [expr {$end_y - 0.3}] [expr {[dict get $tracks [expr {$rows - 1}] r1] + 0.25}]]
     for {set row 0} {$row < $rows} {incr row} {
         set y [dict get $tracks $row r1]
         via metal3 metal4 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
@@ -492,7 +493,7 @@ proc layout::bias_draw {} {
         lassign [dict get $pins P] - - y1 - y2
         via metal2 metal4 [expr {$x - 0.4}] [expr {$y1 + 0.02}] [expr {$x + 0.4}] [expr {$y2 - 0.02}]
         lassign [bias_emitter_up $input -0.3 0.3] - - emitter_bottom - -
-        bias_vertical metal4 $x $y1 [expr {$emitter_bottom + 0.1}]
+        dict set nets qr_e$index [bias_vertical metal4 $x $y1 [expr {$emitter_bottom + 0.1}]]
         # the low end is strapped down on Metal2 as in the driver, and taken up to the ground bar
         # on Metal5 below the pad
         lassign [dict get $pins M] - - y1 - y2
@@ -597,7 +598,7 @@ proc layout::bias_draw {} {
     # x runs under cvb1 into the gap, then onto the nearest top plate of crep on TopMetal1
     lassign [dict get $buses x] y1 y2
     set via_x [expr {$cvb1_right + 1.3}]
-    rect metal3 [expr {$x0 + 1.2}] $y1 [expr {$via_x + 0.62}] $y2
+    dict set nets x [rect metal3 [expr {$x0 + 1.2}] $y1 [expr {$via_x + 0.62}] $y2]
     set y [bias_plate_via $crep_bank [dict get $crep l] $via_x [expr {($y1 + $y2) / 2}]]
     rect metal6 [expr {$via_x - 0.32}] [expr {$y - 0.82}] [expr {$crep_left + 1.5}] [expr {$y + 0.82}]
 
@@ -610,7 +611,10 @@ proc layout::bias_draw {} {
                 set right [expr {max($right, $x + 0.3)}]
             }
         }
-        rect metal3 $left $y1 $right $y2
+        set bus [rect metal3 $left $y1 $right $y2]
+        if {$net in {pg ya}} {
+            dict set nets $net $bus
+        }
     }
 
     # gate line taken out over the source bar next to mp1, clear of the risers, and down to the pg bus
@@ -651,7 +655,10 @@ proc layout::bias_draw {} {
     }
     foreach net $channel_nets {
         set ends [dict get $reach $net]
-        bias_horizontal metal3 [dict get $channel_y $net] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+        set track [bias_horizontal metal3 [dict get $channel_y $net] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+        if {$net in {nb t xb}} {
+            dict set nets $net $track
+        }
     }
     set y [dict get $channel_y gnd]
     via metal1 metal3 [expr {$edge + 0.15}] [expr {$y - 0.25}] [expr {$edge + $ring - 0.15}] [expr {$y + 0.25}]
@@ -686,6 +693,7 @@ proc layout::bias_draw {} {
     dict set ports vb1 [label vb1 [rect metal5 0 [expr {$y - 1.0}] 3.0 [expr {$y + 1.0}]]]
     dict set ports gnd [label gnd [list metal5 0 $bar_y1 3.0 $bar_y2]]
     dict set ports outline [list outline 0 0 $width $height]
+    dict set ports nets $nets
     return $ports
 }
 

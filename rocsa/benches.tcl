@@ -1,15 +1,28 @@
 namespace eval rocsa::benches {
-    variable benches {dc sparam}
+    variable benches {dc sparam p1db twotone}
     variable figures {
         dc {icc_ma}
         sparam {
             gain_db mu_min mu_cm_min mu_wide_min gain_ripple_db gain_ripple_6e_db
             s11_db imbalance_db phase_imbalance_deg
         }
+        p1db {
+            gain_ss_db settle_worst_pct compression_db ip1db_dbm op1db_dbm vce_peak_v mos_vmax_v
+            icc_driven_ma
+        }
+        twotone {settle_worst_pct tone_dbm im3_dbm oip3_dbm im3_slope}
     }
     variable titles {
         dc "* ppa5g quiescent supply current"
         sparam "* ppa5g mixed-mode s-parameters and stability"
+        p1db "* ppa5g single-tone compression at 5.5 GHz"
+        twotone "* ppa5g coherent two-tone intermodulation at 5.45 and 5.55 GHz"
+    }
+
+    # the transient benches solve with KLU, several times faster on an extracted netlist
+    variable options {
+        p1db ".options klu"
+        twotone ".options klu"
     }
 
     # band plan of the driver, in Hz
@@ -97,7 +110,12 @@ proc rocsa::benches::header {bench setup} {
     if {[dict exists $setup temp]} {
         lappend lines ".temp [dict get $setup temp]"
     }
-    lappend lines ".param vdd=[dict get $setup vdd]" ""
+    lappend lines ".param vdd=[dict get $setup vdd]"
+    variable options
+    if {[dict exists $options $bench]} {
+        lappend lines [dict get $options $bench]
+    }
+    lappend lines ""
     lappend lines "xdut inp inn outp outn vcc 0 ppa5g" "vcc vcc 0 {vdd}" ""
     return $lines
 }
@@ -112,8 +130,21 @@ proc rocsa::benches::deck {bench setup} {
             rocsa::fail "bench $bench: no $key given"
         }
     }
-    set lines [concat [header $bench $setup] [${bench}_body]]
+    if {$bench in {p1db twotone}} {
+        set body [${bench}_body [kit_devices [netlist_path [dict get $setup netlist]]]]
+    } else {
+        set body [${bench}_body]
+    }
+    set lines [concat [header $bench $setup] $body]
     return [join $lines \n]\n
+}
+
+# a netlist named relative to benches/, as the decks include it, or an absolute one
+proc rocsa::benches::netlist_path {netlist} {
+    if {[file pathtype $netlist] eq "relative"} {
+        return [file normalize [rocsa::path benches $netlist]]
+    }
+    return $netlist
 }
 
 proc rocsa::benches::dc_body {} {
@@ -317,6 +348,23 @@ proc rocsa::benches::setup {corner netlist} {
         vdd [dict get $corner vdd]]
 }
 
+# a run folder with its deck, for the worker pool, and its figures once it has run
+proc rocsa::benches::job {bench netlist corner folder_name} {
+    names $bench
+    if {![file isfile $netlist]} {
+        rocsa::fail "netlist missing: $netlist"
+    }
+    set netlist [file normalize $netlist]
+    set folder [rocsa::run_folder $folder_name]
+    rocsa::write_text [file join $folder $bench.spice] [deck $bench [setup $corner $netlist]]
+    return [dict create bench $bench folder $folder run [list $folder $bench.spice]]
+}
+
+proc rocsa::benches::job_result {job} {
+    set folder [dict get $job folder]
+    return [rocsa::figures [rocsa::read_text [file join $folder run.log]] [names [dict get $job bench]] $folder]
+}
+
 proc rocsa::benches::run {bench netlist corner {folder_name ""}} {
     names $bench
     if {![file isfile $netlist]} {
@@ -339,6 +387,12 @@ proc rocsa::benches::write {{netlist ""}} {
     set corner [rocsa::limits::corner [rocsa::limits::locked] typical]
     set setup [setup $corner $netlist]
     dict unset setup temp
+
+    # the driver's own decks must hold the peak voltages of real devices
+    lassign [peak_pairs [kit_devices [netlist_path $netlist]]] hbt mos
+    if {[llength $hbt] == 0 || [llength $mos] == 0} {
+        rocsa::fail "[netlist_path $netlist]: ppa5g holds [llength $hbt] npn13G2 and [llength $mos] lv MOS terminal pairs to probe, so the p1db deck would hold no peak voltage"
+    }
     set written {}
     foreach bench $benches {
         lappend written [rocsa::write_text [rocsa::path benches $bench.spice] [deck $bench $setup]]

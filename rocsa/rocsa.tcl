@@ -47,7 +47,7 @@ proc rocsa::main {argv} {
     return 0
 }
 
-foreach part {util limits characterise kit relations size sizing circuit schematic benches layout verify} {
+foreach part {util limits characterise kit relations size sizing circuit schematic benches tones layout verify} {
     set path [file join $rocsa::home $part.tcl]
     if {[file exists $path]} {
         source $path

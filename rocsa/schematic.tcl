@@ -413,15 +413,7 @@ proc rocsa::schematic::netlist {cell folder outdir} {
 # netlist checks
 
 proc rocsa::schematic::parse {path} {
-    set text [rocsa::read_text $path]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [rocsa::spice_lines [rocsa::read_text $path]]
 
     set blocks [dict create]
     set current ""

@@ -40,6 +40,19 @@ proc rocsa::option_value {name option what} {
     return $value
 }
 
+# lines of a SPICE file with every + continuation joined to the line it continues
+proc rocsa::spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # kit
 
 proc rocsa::kit_root {{kit ""}} {

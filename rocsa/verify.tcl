@@ -9,6 +9,9 @@ namespace eval rocsa::verify {
     variable terminated {inp inn outp outn}
 
     variable gain_limit 1.5
+    variable op1db_limit 2.0
+    variable pending signoff/pending
+    variable op1db_row rocsa:predict:op1db
     variable header {corner figure value}
     variable columns {corner item predicted simulated difference}
 }
@@ -116,6 +119,29 @@ proc rocsa::verify::judge_gain {predicted simulated {limit ""}} {
         return met
     }
     return miss
+}
+
+# the OP1dB prediction is held to the pending list: a miss must stand on it, a met one must not
+proc rocsa::verify::judge_op1db {predicted simulated pending_text {limit ""}} {
+    variable op1db_limit
+    variable op1db_row
+    if {$limit eq ""} {
+        set limit $op1db_limit
+    }
+    set verdict [judge_gain $predicted $simulated $limit]
+    set listed 0
+    foreach line [split $pending_text \n] {
+        if {[lindex [regexp -inline {^\S+} $line] 0] eq $op1db_row} {
+            set listed 1
+        }
+    }
+    if {$verdict eq "met" && $listed} {
+        rocsa::fail "OP1dB prediction is met, so $op1db_row must come off the pending list"
+    }
+    if {$verdict eq "miss" && !$listed} {
+        rocsa::fail "OP1dB prediction misses by more than $limit dB and $op1db_row is not on the pending list"
+    }
+    return $verdict
 }
 
 # netlist mapping
@@ -431,7 +457,7 @@ proc rocsa::verify::format_table {rows} {
     variable columns
     set lines [list \
         "# written by rocsa verify; rerun it rather than editing this file" \
-        "# difference is predicted minus simulated, gain in dB and voltages in V" \
+        "# difference is predicted minus simulated, gain in dB, OP1dB in dBm and voltages in V" \
         [join $columns \t]]
     foreach row $rows {
         lappend lines [join [lmap column $columns {dict get $row $column}] \t]
@@ -457,6 +483,9 @@ proc rocsa::verify::main {args} {
     variable netlist
     variable table
     variable gain_limit
+    variable op1db_limit
+    variable op1db_row
+    variable pending
     set prediction_path [rocsa::path $prediction]
     set netlist_path [rocsa::path $netlist]
     while {[llength $args] > 0} {
@@ -500,11 +529,21 @@ proc rocsa::verify::main {args} {
         lappend jobs [op_job $netlist_path $corner $nodes $hbts]
     }
 
-    set typical [rocsa::limits::corner $limits typical]
-    set gain [dict get [rocsa::benches::run sparam $netlist_path $typical verify_sparam_typical] gain_db]
-    rocsa::run_pool [lmap job $jobs {dict get $job run}]
+    if {![dict exists $predicted typical op1db_dbm]} {
+        rocsa::fail "$prediction_path: no typical op1db_dbm"
+    }
+    set pending_text [rocsa::read_text [rocsa::path $pending]]
 
-    set rows [list [row typical gain_db [dict get $predicted typical gain_db] $gain %.2f]]
+    set typical [rocsa::limits::corner $limits typical]
+    set benches [list \
+        sparam [rocsa::benches::job sparam $netlist_path $typical verify_sparam_typical] \
+        p1db [rocsa::benches::job p1db $netlist_path $typical verify_p1db_typical]]
+    rocsa::run_pool [concat [lmap {name job} $benches {dict get $job run}] [lmap job $jobs {dict get $job run}]]
+    set gain [dict get [rocsa::benches::job_result [dict get $benches sparam]] gain_db]
+    set op1db [dict get [rocsa::benches::job_result [dict get $benches p1db]] op1db_dbm]
+
+    set rows [list [row typical gain_db [dict get $predicted typical gain_db] $gain %.2f] \
+        [row typical op1db_dbm [dict get $predicted typical op1db_dbm] $op1db %.2f]]
     foreach corner $corners job $jobs {
         set name [dict get $corner name]
         dict for {figure value} [op_result $job] {
@@ -519,6 +558,16 @@ proc rocsa::verify::main {args} {
         puts ""
     }
     puts "wrote [rocsa::write_text [rocsa::path $table] [format_table $rows]]"
+
+    set predicted_op1db [dict get $predicted typical op1db_dbm]
+    puts [format "OP1dB at typical: predicted %s dBm, ngspice %.2f dBm, difference %.2f dB" \
+        $predicted_op1db $op1db [expr {$predicted_op1db - $op1db}]]
+    set op1db_verdict [judge_op1db $predicted_op1db $op1db $pending_text]
+    if {$op1db_verdict eq "met"} {
+        puts "OP1dB verdict: met, within $op1db_limit dB"
+    } else {
+        puts "OP1dB verdict: miss, more than $op1db_limit dB apart, listed as $op1db_row on the pending list"
+    }
 
     set predicted_gain [dict get $predicted typical gain_db]
     set line [format "gain at typical: predicted %s dB, ngspice %.2f dB, difference %.2f dB" \

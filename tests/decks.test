@@ -12,10 +12,14 @@ proc deck_problems {text} {
         lappend problems "the last line is not .end"
     }
 
-    # ngspice variables are those the deck sets, and its own curplot
+    # ngspice variables are those the deck sets, and its own curplot; $&NAME takes a vector's value
     set variables {curplot}
     foreach {line name} [regexp -all -line -inline {^\s*set\s+([A-Za-z_]\w*)\s*=} $text] {
         lappend variables $name
+    }
+    set vectors {}
+    foreach {line name} [regexp -all -line -inline {^\s*let\s+([A-Za-z_]\w*)\s*=} $text] {
+        lappend vectors $name
     }
 
     set number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
@@ -26,7 +30,8 @@ proc deck_problems {text} {
         if {[string first "\{*\}" $line] >= 0} {
             lappend problems "$where: Tcl expansion"
         }
-        if {[regexp {\[[A-Za-z_:]} $line]} {
+        # a device parameter (@vp1[sin]) is ngspice's own bracket
+        if {[regexp {\[[A-Za-z_:]} [regsub -all {@\w+\[\w+\]} $line ""]]} {
             lappend problems "$where: Tcl command substitution"
         }
         if {[string first \\ $line] >= 0} {
@@ -48,8 +53,12 @@ proc deck_problems {text} {
                 lappend problems "$where: unbalanced $open$close"
             }
         }
-        set rest $line
-        foreach {match braced name} [regexp -all -inline {(\{)?\$([A-Za-z_]\w*)?} $line] {
+        foreach {match name} [regexp -all -inline {\$&([A-Za-z_]\w*)?} $line] {
+            if {$name eq "" || $name ni $vectors} {
+                lappend problems "$where: \$&$name is not a vector of the deck"
+            }
+        }
+        foreach {match braced name} [regexp -all -inline {(\{)?\$([A-Za-z_]\w*)?} [regsub -all {\$&\w*} $line ""]] {
             if {$name eq "" || $name ni $variables} {
                 lappend problems "$where: \$$name is not an ngspice variable of the deck"
             } elseif {$braced ne "" && [string first "\{\$$name\}" $line] < 0} {
@@ -97,6 +106,14 @@ test decks-checker-unset {a variable the deck does not set is found} -body {
     join [deck_problems [string map {"{\$wide}.y" "{\$narrow}.y"} $clean]] \n
 } -match glob -result {*$narrow is not an ngspice variable*}
 
+test decks-checker-vector {a vector's value taken before any let defines it is found} -body {
+    join [deck_problems [string map {"set wide = \$curplot" "alter @v1\[dc\] = \$&level"} $clean]] \n
+} -match glob -result {*$&level is not a vector of the deck*}
+
+test decks-checker-parameter {a device parameter in brackets is no command substitution} -body {
+    deck_problems [string map {"set wide = \$curplot" "let level = 1\nalter @v1\[dc\] = \$&level\nset wide = \$curplot"} $clean]
+} -result {}
+
 test decks-checker-garbled {an empty deck is garbled} -body {
     deck_problems ""
 } -result {{no title line} {the last line is not .end}}
@@ -121,8 +138,16 @@ test decks-stability-sweep {the stability sweep is written as numbers} -body {
     regexp -inline -line {^sp lin .*$} [rocsa::benches::deck sparam [setup_typical]]
 } -result {{sp lin 191 1000000000 20000000000}}
 
+# the large-signal decks read the schematic netlist for their probes, so the copy gets a stand-in
+proc benches_tree {name} {
+    set tree [tree_copy $name]
+    file mkdir [file join $tree build netlist]
+    file copy [file join $::cases tones peaks.spice] [file join $tree build netlist ppa5g.spice]
+    return $tree
+}
+
 test decks-written {rocsa benches writes decks that hold no Tcl syntax} -body {
-    set tree [tree_copy benches]
+    set tree [benches_tree benches]
     set run [rocsa_in $tree {} benches]
     set problems {}
     if {[dict get $run status]} {
@@ -142,7 +167,7 @@ test decks-written {rocsa benches writes decks that hold no Tcl syntax} -body {
 } -result {}
 
 test decks-written-netlist {written decks take the schematic netlist relative to benches/} -body {
-    set tree [tree_copy benches_netlist]
+    set tree [benches_tree benches_netlist]
     rocsa_in $tree {} benches
     regexp -inline -line {^\.include .*$} [rocsa::read_text [file join $tree benches sparam.spice]]
 } -result {{.include ../build/netlist/ppa5g.spice}}
@@ -150,8 +175,21 @@ test decks-written-netlist {written decks take the schematic netlist relative to
 # inputs that must fail
 
 test decks-unknown-bench {an unknown bench fails} -body {
-    error_of {rocsa::benches::deck p1db [setup_typical]}
-} -match glob -result {unknown bench 'p1db'*}
+    error_of {rocsa::benches::deck noise [setup_typical]}
+} -match glob -result {unknown bench 'noise'*}
+
+test decks-netlist-no-devices {rocsa benches fails on a netlist with no device whose peak voltage the p1db deck can hold} -body {
+    set tree [tree_copy benches_no_devices]
+    file mkdir [file join $tree build netlist]
+    file copy [file join $::cases attenuator.spice] [file join $tree build netlist ppa5g.spice]
+    set run [rocsa_in $tree {} benches]
+    list [dict get $run status] [string match "*ppa5g holds 0 npn13G2 and 0 lv MOS terminal pairs to probe*" [dict get $run stderr]]
+} -result {1 1}
+
+test decks-netlist-unbuilt {rocsa benches fails when the schematic netlist is not built} -body {
+    set run [rocsa_in [tree_copy benches_unbuilt] {} benches]
+    list [dict get $run status] [string match "*cannot read *build/netlist/ppa5g.spice*" [dict get $run stderr]]
+} -result {1 1}
 
 test decks-setup-garbled {a setup without its supply fails} -body {
     set setup [setup_typical]

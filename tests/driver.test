@@ -14,7 +14,9 @@ test driver-netlist-hierarchy {the driver's netlist holds ppa_bias as a subcircu
     lsort [dict keys $blocks]
 } -result {ppa5g ppa_bias}
 
-foreach bench $rocsa::benches::benches {
+# the p1db bench prints every figure on the same netlist in verify.test, which needs its OP1dB,
+# so it is not run twice
+foreach bench [lsearch -all -inline -not -exact $rocsa::benches::benches p1db] {
     test driver-bench-$bench "the $bench bench prints every figure on the driver" -body {
         set figures [rocsa::benches::run $bench $netlist [typical] [run_name $bench]]
         lsort [dict keys $figures]

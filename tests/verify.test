@@ -47,6 +47,35 @@ test judge-empty {an empty predicted gain fails} -body {
     error_of {rocsa::verify::judge_gain {} 12.5}
 } -result {predicted gain '' is not a number}
 
+# OP1dB judge, held to the pending list
+
+set listed "ppa5g:spec:gain                          a row of another check\nrocsa:predict:op1db                      the prediction misses\n"
+set unlisted "ppa5g:spec:gain                          a row of another check\nrocsa:predict:op1dbx                     a longer key is another row\n"
+
+test op1db-inside {1.99 and 2.0 dB apart are met with the prediction above and below ngspice} -body {
+    lmap pair {{6.99 5.0} {5.0 6.99} {7.0 5.0} {5.0 7.0}} {
+        rocsa::verify::judge_op1db {*}$pair $unlisted
+    }
+} -result {met met met met}
+
+test op1db-past {2.01 dB apart is a miss with the prediction above and below ngspice} -body {
+    lmap pair {{7.01 5.0} {5.0 7.01}} {
+        rocsa::verify::judge_op1db {*}$pair $listed
+    }
+} -result {miss miss}
+
+test op1db-miss-unlisted {a miss that the pending list does not hold fails, though a longer key is there} -body {
+    error_of {rocsa::verify::judge_op1db 3.0 5.5 $unlisted}
+} -result {OP1dB prediction misses by more than 2.0 dB and rocsa:predict:op1db is not on the pending list}
+
+test op1db-met-listed {a met prediction that the pending list still holds fails} -body {
+    error_of {rocsa::verify::judge_op1db 5.0 5.5 $listed}
+} -result {OP1dB prediction is met, so rocsa:predict:op1db must come off the pending list}
+
+test op1db-word {an ngspice OP1dB that is a word fails} -body {
+    error_of {rocsa::verify::judge_op1db 5.0 high $unlisted}
+} -result {ngspice gain 'high' is not a number}
+
 # prediction file
 
 test prediction-good {the good file reads as corner, figure and value} -body {
@@ -54,7 +83,7 @@ test prediction-good {the good file reads as corner, figure and value} -body {
     list [dict keys $figures] [dict size [dict get $figures typical]] \
         [dict get $figures typical gain_db] [dict get $figures slow_hot node:xbias.nb] \
         [dict get $figures fast_cold hbt:xbias.qb:vbc]
-} -result {{typical slow_hot fast_cold} 12 12.61 0.7900 -0.0200}
+} -result {{typical slow_hot fast_cold} 13 12.61 0.7900 -0.0200}
 
 test prediction-missing {a missing file fails, naming it} -body {
     error_of {prediction absent.tsv}
@@ -244,19 +273,26 @@ test command-no-gain {a prediction without the typical gain fails} -body {
     error_of {rocsa::verify::main --prediction [case no_gain.tsv] --netlist $real_netlist}
 } -result "[case no_gain.tsv]: no typical gain_db"
 
+test command-no-op1db {a prediction without the typical OP1dB fails} -body {
+    error_of {rocsa::verify::main --prediction [case no_op1db.tsv] --netlist $real_netlist}
+} -result "[case no_op1db.tsv]: no typical op1db_dbm"
+
 test command-unknown-node {a node the netlist lacks fails before any run} -body {
     error_of {rocsa::verify::main --prediction [case unknown_node.tsv] --netlist $real_netlist}
 } -result "$real_netlist: no net vb9 in ppa5g (for node vb9)"
 
-# whole command in a copy of the tree, with the typical gain of the good case moved to a given
-# distance from ngspice
+# whole command in a copy of the tree, with the typical gain and OP1dB of the good case moved to
+# a given distance from ngspice, and a pending list that holds the OP1dB row or not
 set gain [dict get [rocsa::benches::run sparam $real_netlist [typical] [run_name sparam]] gain_db]
+set op1db [dict get [rocsa::benches::run p1db $real_netlist [typical] [run_name p1db]] op1db_dbm]
 
-proc shifted {name offset} {
+proc shifted {name offset {op1db_offset 0}} {
     set path [file join $::scratch_root $name.tsv]
     set text [rocsa::read_text [case good.tsv]]
     set value [format %.3f [expr {$::gain + $offset}]]
-    rocsa::write_text $path [regsub -line {^typical\tgain_db\t.*$} $text "typical\tgain_db\t$value"]
+    set text [regsub -line {^typical\tgain_db\t.*$} $text "typical\tgain_db\t$value"]
+    set value [format %.3f [expr {$::op1db + $op1db_offset}]]
+    rocsa::write_text $path [regsub -line {^typical\top1db_dbm\t.*$} $text "typical\top1db_dbm\t$value"]
     return $path
 }
 
@@ -264,24 +300,34 @@ proc verify_in {tree prediction {environment {}}} {
     return [rocsa_in $tree $environment verify --prediction $prediction --netlist $::real_netlist]
 }
 
-test command-met {1.4 dB above ngspice is met; the table holds every simulated row of the good case} -body {
-    set tree [tree_copy met]
-    set run [verify_in $tree [shifted met 1.4]]
+proc pending_tree {name pending} {
+    set tree [tree_copy $name]
+    rocsa::write_text [file join $tree signoff pending] $pending
+    return $tree
+}
+
+test command-met {1.4 dB above ngspice is met and OP1dB 1.9 dB above too; the table holds every simulated row of the good case} -body {
+    set tree [pending_tree met $unlisted]
+    set run [verify_in $tree [shifted met 1.4 1.9]]
     set table [rocsa::read_text [file join $tree build verify verify.tsv]]
     set vb1 ""
     regexp -line {^typical\tnode:vb1\t\S+\t(\S+)\t} $table -> vb1
     list [dict get $run status] \
         [regexp -line {^gain at typical: predicted \S+ dB, ngspice \S+ dB, difference 1\.40 dB$} [dict get $run stdout]] \
         [regexp -line {^verdict: met} [dict get $run stdout]] \
-        [regexp -line {^# rows 31$} $table] \
+        [regexp -line {^OP1dB at typical: predicted \S+ dBm, ngspice \S+ dBm, difference 1\.90 dB$} [dict get $run stdout]] \
+        [regexp -line {^OP1dB verdict: met} [dict get $run stdout]] \
+        [regexp -line {^# rows 32$} $table] \
         [expr {$vb1 eq [format %.4f [dict get $point node:vb1]]}]
-} -result {0 1 1 1 1}
+} -result {0 1 1 1 1 1 1}
 
-test command-miss {1.6 dB below ngspice is a miss that exits non-zero with both figures} -body {
-    set tree [tree_copy miss]
-    set run [verify_in $tree [shifted miss -1.6]]
-    list [dict get $run status] [string trim [dict get $run stderr]]
-} -result [list 1 [format "rocsa verify: gain at typical: predicted %.3f dB, ngspice %.2f dB, difference -1.60 dB, more than 1.5 dB apart" [expr {$gain - 1.6}] $gain]]
+# one run holds both misses: the OP1dB verdict is printed before the gain verdict fails
+test command-miss {1.6 dB below ngspice is a gain miss that exits non-zero with both figures, after an OP1dB miss 2.1 dB below that the pending list holds} -body {
+    set tree [pending_tree miss $listed]
+    set run [verify_in $tree [shifted miss -1.6 -2.1]]
+    list [dict get $run status] [string trim [dict get $run stderr]] \
+        [regexp -line {^OP1dB verdict: miss, more than 2.0 dB apart, listed as rocsa:predict:op1db on the pending list$} [dict get $run stdout]]
+} -result [list 1 [format "rocsa verify: gain at typical: predicted %.3f dB, ngspice %.2f dB, difference -1.60 dB, more than 1.5 dB apart" [expr {$gain - 1.6}] $gain] 1]
 
 test command-no-figure {an ngspice that prints no figure fails the command, naming the run folder} -body {
     set tree [tree_copy silent]

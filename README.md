@@ -30,9 +30,9 @@ can be run alone:
 | `rocsa size specs/ppa5g.tcl` | `design/ppa5g/sizing.tcl` and `design/ppa5g/prediction.tsv` from the specification, the characterisation, the kit's device values at every corner and the locked limits, and prints the corner budget (`--out FOLDER` writes them there, as `make` does in `build/size`) |
 | `rocsa relations` | prints the cascode peak-voltage, conduction-angle, subcarrier and bond-wire relations |
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
-| `rocsa benches` | `benches/dc.spice`, `benches/sparam.spice` |
+| `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice` and `twotone.spice`, the last two with probes on every npn13G2 and lv MOS of the schematic netlist |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
-| `rocsa verify` | runs the sparam bench and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice (`make test` runs it) |
+| `rocsa verify` | runs the sparam and p1db benches and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice, or when the OP1dB verdict (within 2 dB) and the row `rocsa:predict:op1db` of the pending list disagree (`make test` runs it) |
 
 ## Sign-off
 

@@ -40,6 +40,7 @@ over its implants and wells. The wiring procedures take either Magic's or the ki
 | `via bottom top x1 y1 x2 y2` | a stack of vias between any two metals over the region |
 | `wire layer width {x y x y ...}` | the boxes of a rectilinear path |
 | `label text pin` | a port label on the pin's metal in the top cell |
+| `net_label text shape ?size?` | a label at the shape's centre, on a patch of its metal at most `size` square (0.4 um) |
 
 `orient` is one of `0`, `90` (clockwise), `180`, `270`, `h` (mirrored left to right) and `v`. In
 `npn_row`, `join` lists the terminals whose strips are joined across the row (default `{C B E}`).
@@ -141,3 +142,27 @@ bridges their top plates on TopMetal1, since a 1.2 um gap leaves TM1.b (1.64 um)
 bridge. LVS merges parallel capacitors and compares their total area, so a 52 x 52 in the
 schematic matches four 26 x 26 units (2704 um² in both), and 40 x 40 matches four of 20 x 20. The
 schematic may also list the units, or one unit with `m=4`.
+
+## Net labels
+
+Besides its ports, the top cell `ppa5g` labels every inner net that a testbench probes. LVS leaves
+the emitter nets of parallel units unnamed, and under a layout fault the extracted netlist names only
+the nets labelled in the top cell, so a probe such as `v(xdut.mid_p)` needs such a label. No inner
+label uses a port's name.
+
+| label | drawn on |
+|---|---|
+| `mid_p`, `mid_n` | channel bus of the input array (Metal2) |
+| `c_p`, `c_n` | collector bus of the cascodes (Metal2) |
+| `b_p`, `b_n` | base bus of the lower input row (Metal3) |
+| `vb1` | feed from the terminations towards the bias cell (Metal4) |
+| `vb2` | base bar of the lower cascode row (Metal2) |
+| `qin_p_e<k>`, `qin_n_e<k>` | emitter strap of input unit k (1 to `input_units`) to its resistor `rdeg_<half>_<k>` (Metal2) |
+| `xxbias_pg`, `xxbias_qr_e1` ... | a wire of the bias cell's net |
+
+`ppa_bias.tcl` returns one wire of each inner net under the key `nets`, beside its ports: `pg`, `xb`,
+`r1`, `nb`, `ya`, `x`, `y`, `hc`, `t`, `sc` and the replica emitters `qr_e1` and `qr_e2`. The top cell
+labels them `xxbias_<net>`, the flat name that the net takes under the schematic's instance `Xxbias`,
+so that `v(xdut.xxbias.pg)` reaches `xxbias_pg`. Not every tool attaches a label in a parent to a
+child's metal, so `net_label` paints a patch of the same metal inside the shape under each label.
+The patch lies wholly inside existing metal of the net and leaves the merged layers unchanged.
