@@ -161,6 +161,93 @@ the device's self-heating, so its small-signal limit lies about 7 % above the is
 (the compression is taken against its own small-signal limit); ``vb2`` is held fixed under
 drive, although it sags (finding D4); OIP3 leaves out the cascode and the load.
 
+Large-signal benches
+--------------------
+
+ngspice has no harmonic balance, so the p1db and twotone benches are transient runs whose
+figures come from Fourier sums over whole periods. Both drive the cell from a 100 ohm
+differential source (two 50 ohm halves, the n half in antiphase) into two 50 ohm load halves.
+The drive is given as the available power of the source, and output power is the power at the
+frequency in both load halves. The decks solve with KLU, which runs the extracted netlist about
+six times faster than the default solver and gives the same supply current to seven digits.
+
+The p1db bench takes the small-signal gain at -30 dBm. A drive of 0 dBm must compress the gain
+by 1 dB or more, or it is raised by 3 dB at most three times. Eight bisection steps in the
+drive's decibels then narrow the bracket, and the drive where the bracket's straight line
+crosses 1 dB is run once more. That run gives the figures in the table below. Every step is a
+transient with 20 ns of settling and then two windows of 5 periods at 64 points a period. The
+fundamental comes from the last window. A step whose average supply current differs by more
+than 1 % between the two windows withholds the figures, and so does a drive that never reaches
+1 dB of compression.
+
+==================  ==============================================================================
+figure              meaning
+==================  ==============================================================================
+op1db_dbm           output power at the fundamental at the 1 dB drive
+ip1db_dbm           available input power at that drive
+vce_peak_v          greatest collector minus emitter voltage of every npn13G2 of both cells
+mos_vmax_v          greatest voltage between any two terminals of every lv MOS, at rest and at that drive
+icc_driven_ma       average supply current at that drive
+gain_ss_db          transducer gain at -30 dBm
+==================  ==============================================================================
+
+The twotone bench drives tones of 5.45 and 5.55 GHz at -30 and -20 dBm per tone. After 5 ns of
+settling the last 20 ns are sampled on 20,000 points. The discrete Fourier transform with a
+rectangular window gives the tones and the IM3 products at 5.35 and 5.65 GHz, which are bins
+of the 50 MHz grid. oip3_dbm is P + (P - PIM3)/2 at the lower drive with the worse IM3
+product, and im3_slope is the slope of IM3 against the per-tone output between the two drives.
+The figure is withheld when the supply current moves by more than 1 % between the halves of
+the window.
+
+``rocsa benches`` finds the probes in the schematic netlist. Every npn13G2 and lv MOS of both
+cells is listed with the nets of its terminals. Each probed inner net carries a label in the
+top cell of the layout (the input emitters ``qin_p_e1`` to ``qin_n_e20``, the bias cell's nets
+as ``xxbias_pg`` and so on), so the benches also run under a layout fault.
+
+The bias of the driver settles slowly under drive. At the 1 dB drive the saturated cascodes
+draw base current that the ``vb2`` regulator cannot supply, so ``vb2`` falls from 1.75 V to about
+1.44 V (typical, schematic) with a time constant near 10 ns, and the units' self-heating
+follows. The compression curve also has a shelf near 1 dB: between -7.5 and -6 dBm the
+compression rises by only 0.1 dB per dB of drive, so a small error in the gain moves the 1 dB
+point by about ten times as much. The settling time and the step were chosen from the runs of
+the p1db bench below (schematic, typical):
+
+========  ================  ===========
+settling  points a period   OP1dB (dBm)
+========  ================  ===========
+6 ns      64                6.00
+20 ns     64                5.84
+30 ns     64                5.76
+40 ns     64                5.72
+50 ns     64                5.71
+40 ns     32                5.04
+40 ns     48                5.44
+20 ns     128               6.06
+20 ns     256               6.08
+========  ================  ===========
+
+The sign-off form (20 ns, 64 points) lies about 0.1 dB below the estimate of the converged
+figure (50 ns with the step error of the 256-point run, near 5.95 dBm). The twotone step was
+chosen the same way: OIP3 at typical on the schematic is 15.68, 15.65, 15.61 and 15.56 dBm at
+10,000, 20,000, 40,000 and 80,000 points, so the sign-off form lies about 0.1 dB above the
+finest run.
+
+The methods are calibrated in tests/tones.test on stand-ins built from B-sources:
+
+=====================================  ===========  ===========  =========
+case                                   bench        closed form  tolerance
+=====================================  ===========  ===========  =========
+cubic stage, oip3_dbm                  1.224        1.220        0.2 dB
+cubic stage, im3_slope                 3.0543       3.0544       0.05
+tanh stage, op1db_dbm                  6.571        6.570        0.1 dB
+tanh stage, sweep in 0.5 dB steps      6.571        6.569        0.1 dB
+two devices, vce_peak_v, both orders   1.2999 V     1.3 V        3 mV
+two devices, mos_vmax_v, both orders   1.4998 V     1.5 V        3 mV
+=====================================  ===========  ===========  =========
+
+On a linear stage the twotone bench reads IM3 near -208 dBm, and the p1db bench withholds its
+figures because the gain never compresses by 1 dB.
+
 Figures
 -------
 

@@ -58,7 +58,8 @@ Plan review
      - Every mirror drain sits above a diode-connected unit (``qd1``, ``qd2``) or on a node
        near 1.6 V (``x``, ``vb2``). At rest the largest pair is 1.01 V and at the OP1dB drive
        1.20 V (second review, typical models, schematic).
-     - Row mos_voltage waits for the p1db bench.
+     - Row mos_voltage (p1db bench, every lv MOS terminal pair at rest and at the OP1dB drive),
+       1.16 V at slow_hot after extraction; tests/tones.test peaks, peaks-swapped and peaks-rest.
    * - 5
      - The characterisation carried no VBE and no corners.
      - serious
@@ -72,9 +73,10 @@ Plan review
      - Shorting the degeneration never fails stability and fails OIP3 only through the bias
        shift at fast_cold.
      - serious
-     - The IM3 slope is held as a row of its own (im3_slope). With per-unit degeneration the
-       fault no longer fails OIP3 at all (finding D1).
-     - Waits for the twotone bench and the fault entry.
+     - The IM3 slope is held as a row of its own (im3_slope). With the layout's per-unit
+       degeneration shorted, OIP3 falls to 8.4 dBm at typical after extraction, and at fast_cold
+       the supply current does not settle, so no OIP3 is printed.
+     - Fault shorted_degeneration (fails spec:oip3), caught in the sign-off run.
    * - 7
      - xschem with an empty HOME and no rcfile writes a netlist of "IS MISSING" devices and
        exits 0.
@@ -88,7 +90,7 @@ Plan review
      - OP1dB read off a coarse grid of drives is 1.9 dB low.
      - minor
      - Bisection to exactly 1 dB.
-     - Waits for the p1db bench.
+     - p1db bench; tests/tones.test tanh cases against the closed form and a 0.5 dB sweep.
    * - 9
      - The datasheet step read the sign-off's values before any sign-off run had written them.
      - minor
@@ -99,14 +101,16 @@ Plan review
      - minor
      - The sizer predicts both (``vce_peak_in_v`` and ``vce_peak_cas_v`` in the prediction, 0.96 V
        and 0.67 V at typical).
-     - Row vce_peak waits for the p1db bench.
+     - Row vce_peak (p1db bench, every npn13G2 of both cells), 1.01 V at slow_hot after
+       extraction; tests/tones.test peaks and peaks-swapped.
    * - 11
      - The cascode base must source about 0.15 mA at the OP1dB drive, and a short window does
        not let it settle.
      - minor
      - The ``vb2`` shunt regulator keeps a reserve for the driven base current, which proved
        too small (finding D4).
-     - Waits for the p1db bench's settling check.
+     - The p1db bench settles 20 ns before its windows and withholds OP1dB when the supply
+       current of a step moves by more than 1 % between its last two windows.
    * - 12
      - 0.2 nH between a shared capacitor and the cascode bases gives a common-mode mu of 0.72.
      - minor
@@ -181,10 +185,12 @@ that netlist; none of them is from the sign-off run.
      - The ``vb2`` shunt carries 114 uA at slow_hot at rest, less than the driven base current,
        so ``vb2`` sags from 1.50 V to 1.31 V at the OP1dB drive. OP1dB still reaches +5.3 dBm.
      - minor
-     - Open. The mirror into ``vb2`` stays at eight units until the p1db bench measures the
-       sag with its settling check; more units cost about 41 uA each at typical. With the
-       sizing of ``rocsa size`` the reserve is 93 uA at slow_hot in the budget.
-     - Waits for the p1db bench's settling check.
+     - Open. The mirror into ``vb2`` stays at eight units; more units cost about 41 uA each at
+       typical. With the sizing of ``rocsa size`` the reserve is 93 uA at slow_hot in the
+       budget. The p1db bench on the schematic at typical shows ``vb2`` falling from 1.75 V to
+       about 1.44 V at the 1 dB drive, with a settling time constant near 10 ns. OP1dB after
+       extraction is at least +4.1 dBm at the locked corners.
+     - Row op1db and its settling check.
    * - D5
      - The design text gave 3.6 pF for ``crep`` (it is 5.4 pF) and about 50 uA for the core
        current (it is 44 uA).
