@@ -7,12 +7,9 @@
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/ppa5g.spice
 .param vdd=2.5
-.options klu
 
 xdut inp inn outp outn vcc 0 ppa5g
 vcc vcc 0 {vdd}
-
-.nodeset v(xdut.vb1)=0.8419 v(xdut.vb2)=1.7497 v(xdut.xxbias.pg)=1.8317 v(xdut.xxbias.nb)=0.7851
 
 * 50 ohm halves at both ports
 rinp inp 0 50

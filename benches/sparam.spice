@@ -7,12 +7,9 @@
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/ppa5g.spice
 .param vdd=2.5
-.options klu
 
 xdut inp inn outp outn vcc 0 ppa5g
 vcc vcc 0 {vdd}
-
-.nodeset v(xdut.vb1)=0.8419 v(xdut.vb2)=1.7497 v(xdut.xxbias.pg)=1.8317 v(xdut.xxbias.nb)=0.7851
 
 * four 50 ohm ports: 1 inp, 2 inn, 3 outp, 4 outn
 vp1 inp 0 dc 0 ac 1 portnum 1 z0 50

@@ -7,12 +7,10 @@
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/ppa5g.spice
 .param vdd=2.5
-.options klu
+.options klu pivrel=0.1
 
 xdut inp inn outp outn vcc 0 ppa5g
 vcc vcc 0 {vdd}
-
-.nodeset v(xdut.vb1)=0.8419 v(xdut.vb2)=1.7497 v(xdut.xxbias.pg)=1.8317 v(xdut.xxbias.nb)=0.7851
 
 * 100 ohm differential source and load, two 50 ohm halves each
 vp1 sp1 0 dc 0 sin(0 0.01 5450000000 0 0 0)

@@ -19,13 +19,12 @@ namespace eval rocsa::benches {
         twotone "* ppa5g coherent two-tone intermodulation at 5.45 and 5.55 GHz"
     }
 
-    # every bench solves with KLU, two to six times faster on an extracted netlist than the
-    # default solver, with the same figures to five digits or better
+    # the transient benches solve with KLU, about six times faster than the default solver on an
+    # extracted netlist. KLU's operating point failed at slow_hot on one of four extractions with
+    # its default pivot tolerance of 1e-3, and passed on all of them with 0.1
     variable options {
-        dc ".options klu"
-        sparam ".options klu"
-        p1db ".options klu"
-        twotone ".options klu"
+        p1db ".options klu pivrel=0.1"
+        twotone ".options klu pivrel=0.1"
     }
 
     # band plan of the driver, in Hz
@@ -41,8 +40,6 @@ namespace eval rocsa::benches {
 
     # netlist of the schematic step, relative to benches/
     variable netlist ../build/netlist/ppa5g.spice
-    variable prediction {design ppa5g prediction.tsv}
-    variable nodeset_nodes {vb1 vb2 xbias.pg xbias.nb}
     variable ports {inp inn outp outn vcc gnd}
     variable grid_limit 4001
 
@@ -140,57 +137,8 @@ proc rocsa::benches::deck {bench setup} {
     } else {
         set body [${bench}_body]
     }
-    set lines [concat [header $bench $setup] [nodeset_lines [netlist_path [dict get $setup netlist]]] $body]
+    set lines [concat [header $bench $setup] $body]
     return [join $lines \n]\n
-}
-
-# KLU's operating point has failed at slow_hot on one extraction of the driver and passed on
-# another, so every deck starts the bias core and both bias nodes from the sizing's values at
-# typical; a stand-in without these nets gets none
-proc rocsa::benches::nodeset_lines {netlist} {
-    variable nodeset_nodes
-    set cells [subcircuits $netlist]
-    set found {}
-    foreach node $nodeset_nodes {
-        set parts [split $node .]
-        set cell ppa5g
-        set path xdut
-        foreach part [lrange $parts 0 end-1] {
-            set kind ""
-            if {[dict exists $cells $cell]} {
-                foreach instance [dict get $cells $cell instances] {
-                    if {[lindex $instance 0] eq "x$part"} {
-                        set kind [lindex $instance 1]
-                    }
-                }
-            }
-            set cell $kind
-            append path .x$part
-        }
-        set net [lindex $parts end]
-        if {$cell eq "" || ![dict exists $cells $cell]} {
-            continue
-        }
-        set nets [dict get $cells $cell ports]
-        foreach instance [dict get $cells $cell instances] {
-            lappend nets {*}[lindex $instance 2]
-        }
-        if {$net in $nets} {
-            lappend found $node "$path.$net"
-        }
-    }
-    if {[llength $found] == 0} {
-        return {}
-    }
-    set prediction [rocsa::verify::read_prediction [rocsa::path {*}$rocsa::benches::prediction]]
-    set settings {}
-    foreach {node spice} $found {
-        if {![dict exists $prediction typical node:$node]} {
-            rocsa::fail "the prediction holds no typical node:$node for the bench's .nodeset"
-        }
-        lappend settings "v($spice)=[dict get $prediction typical node:$node]"
-    }
-    return [list ".nodeset [join $settings]" ""]
 }
 
 # a netlist named relative to benches/, as the decks include it, or an absolute one

@@ -124,9 +124,7 @@ proc tree_copy {name} {
         file copy [file join $::project $part] [file join $tree $part]
     }
     file mkdir [file join $tree design ppa5g]
-    foreach name {sizing.tcl prediction.tsv} {
-        file copy [file join $::project design ppa5g $name] [file join $tree design ppa5g $name]
-    }
+    file copy [file join $::project design ppa5g sizing.tcl] [file join $tree design ppa5g sizing.tcl]
     return $tree
 }
 

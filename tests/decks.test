@@ -126,10 +126,6 @@ foreach bench $rocsa::benches::benches {
     } -result {}
 }
 
-test decks-nodeset-stand-in {a stand-in without the bias nets gets no .nodeset} -body {
-    rocsa::benches::nodeset_lines [file join $cases attenuator.spice]
-} -result {}
-
 test decks-masked {masked names the ngspice function, not a Tcl array} -body {
     rocsa::benches::masked vecmin gain in_band
 } -result {vecmin(gain*in_band + 1e30*(1 - in_band))}

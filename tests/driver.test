@@ -23,23 +23,4 @@ foreach bench [lsearch -all -inline -not -exact $rocsa::benches::benches p1db] {
     } -result [lsort [rocsa::benches::names $bench]]
 }
 
-test driver-nodeset {every deck starts the bias core and both bias nodes from the sizing's values at typical} -body {
-    set prediction [rocsa::verify::read_prediction [rocsa::path design ppa5g prediction.tsv]]
-    set expected [join [lmap {node spice} {vb1 xdut.vb1 vb2 xdut.vb2 xbias.pg xdut.xxbias.pg xbias.nb xdut.xxbias.nb} {
-        format "v(%s)=%s" $spice [dict get $prediction typical node:$node]
-    }]]
-    lmap bench $rocsa::benches::benches {
-        set deck [rocsa::benches::deck $bench [rocsa::benches::setup [typical] $netlist]]
-        expr {[regexp -line -inline {^\.nodeset .*$} $deck] eq [list ".nodeset $expected"]}
-    }
-} -result {1 1 1 1}
-
-test driver-nodeset-unpredicted {a bias node that the prediction lacks fails the deck} -body {
-    set saved $rocsa::benches::prediction
-    set rocsa::benches::prediction [list [file join $cases verify good.tsv]]
-    set message [error_of {rocsa::benches::deck dc [rocsa::benches::setup [typical] $netlist]}]
-    set rocsa::benches::prediction $saved
-    set message
-} -result {the prediction holds no typical node:xbias.pg for the bench's .nodeset}
-
 finish
