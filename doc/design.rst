@@ -168,8 +168,13 @@ ngspice has no harmonic balance, so the p1db and twotone benches are transient r
 figures come from Fourier sums over whole periods. Both drive the cell from a 100 ohm
 differential source (two 50 ohm halves, the n half in antiphase) into two 50 ohm load halves.
 The drive is given as the available power of the source, and output power is the power at the
-frequency in both load halves. The decks solve with KLU, which runs the extracted netlist about
-six times faster than the default solver and gives the same supply current to seven digits.
+frequency in both load halves. The two decks solve with KLU, which runs the extracted netlist
+about six times faster than the default solver and gives the same supply current to seven
+digits. KLU's operating point failed at slow_hot on one of four extractions of the same layout
+(Magic numbers the wire pieces differently from run to run) with its default pivot tolerance of
+0.001. With a tolerance of 0.1 it converged in all 24 cases of both decks at the three corners
+on the four extractions. The dc and sparam benches keep the default solver, because KLU's
+operating point also failed in some mismatch samples.
 
 The p1db bench takes the small-signal gain at -30 dBm. A drive of 0 dBm must compress the gain
 by 1 dB or more, or it is raised by 3 dB at most three times. Eight bisection steps in the
@@ -272,6 +277,31 @@ budget's, which is worked on the schematic. The lowest gain of 30 mismatch sampl
 is 12.52 dB, and the gain imbalance is 0.32 dB at 3 sigma. The input match misses its stretch
 row of -10 dB at every corner (design review finding E4), and mu from 1 MHz misses the stretch
 row of 1.001 by reaching 1.000003 at 1 MHz, where the AC-coupled ports are nearly lossless.
+
+The sign-off run at commit a9b22f8 (SIGNOFF OPEN, only the startup row open) gives a gain of
+12.65, 10.99 and 14.70 dB at typical, slow_hot and fast_cold, and the least of 30 mismatch
+samples at slow_hot is 10.62 dB. Its large-signal figures on the extracted netlists are:
+
+============  ==========  ==========  ==========  =========  =========  ==========  ===========
+corner        OP1dB       input P1dB  OIP3        IM3 slope  peak VCE   lv MOS max  icc driven
+============  ==========  ==========  ==========  =========  =========  ==========  ===========
+typical       +4.08 dBm   -7.55 dBm   14.52 dBm   2.97       0.98 V     0.92 V      18.2 mA
+slow_hot      +4.58 dBm   -5.40 dBm   13.76 dBm   2.96       1.01 V     1.16 V      17.6 mA
+fast_cold     +4.15 dBm   -9.54 dBm   14.86 dBm   2.96       0.98 V     0.82 V      19.4 mA
+============  ==========  ==========  ==========  =========  =========  ==========  ===========
+
+OP1dB after extraction lies 1.8 dB below the schematic's +5.84 dBm at typical (``rocsa verify``),
+which the shelf of the compression curve explains: the extracted gain is 0.24 dB lower. The
+sizer predicts +4.24 dBm at typical, 1.6 dB below the schematic and within the 2 dB that the
+prediction must hold. OIP3 is least at slow_hot with 0.76 dB of margin, while the sizer predicts
+16.82 dBm there, so its degenerated exponential misses about 3 dB after extraction. The peak
+VCE belongs to the input devices, as the sizer predicts. On one core of the sign-off machine
+the p1db bench takes 350 to 380 s a corner and the twotone bench 160 to 180 s.
+
+With the degeneration of both halves shorted (tests/faults/shorted_degeneration.patch) OIP3
+falls to 8.4 dBm at typical with an IM3 slope of 2.5, and at fast_cold the supply current does
+not settle within the window, so no OIP3 is printed. At slow_hot it reads 15.6 dBm with a slope
+of 4.0.
 
 Layout
 ------
