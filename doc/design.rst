@@ -251,7 +251,11 @@ two devices, mos_vmax_v, both orders   1.4998 V     1.5 V        3 mV
 =====================================  ===========  ===========  =========
 
 On a linear stage the twotone bench reads IM3 near -208 dBm, and the p1db bench withholds its
-figures because the gain never compresses by 1 dB.
+figures because the gain never compresses by 1 dB. A supply current that ramps by 0.9 % between the windows
+passes and by 1.1 % withholds the figures in both benches, and each bench reads the ramp to
+within 0.005 %. The worst settling is kept whether the small or the large drives drift, and the
+worse IM3 product is taken whether it lies below the tones (a shunt capacitor at the outputs) or
+above them (a series capacitor).
 
 Figures
 -------

@@ -132,8 +132,8 @@ proc rocsa::benches::deck {bench setup} {
             rocsa::fail "bench $bench: no $key given"
         }
     }
-    if {$bench in {p1db twotone}} {
-        set body [${bench}_body [kit_devices [netlist_path [dict get $setup netlist]]]]
+    if {$bench eq "p1db"} {
+        set body [p1db_body [kit_devices [netlist_path [dict get $setup netlist]]]]
     } else {
         set body [${bench}_body]
     }
@@ -368,16 +368,12 @@ proc rocsa::benches::job_result {job} {
 }
 
 proc rocsa::benches::run {bench netlist corner {folder_name ""}} {
-    names $bench
-    if {![file isfile $netlist]} {
-        rocsa::fail "netlist missing: $netlist"
-    }
-    set netlist [file normalize $netlist]
     if {$folder_name eq ""} {
         set folder_name bench_${bench}_[dict get $corner name]
     }
-    set text [deck $bench [setup $corner $netlist]]
-    return [run_deck $bench $folder_name $text]
+    set job [job $bench $netlist $corner $folder_name]
+    rocsa::ngspice {*}[dict get $job run]
+    return [job_result $job]
 }
 
 # the decks under benches/, at the typical corner of the locked limits

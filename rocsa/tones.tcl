@@ -417,7 +417,7 @@ proc rocsa::benches::twotone_drive {name dbm} {
     return $lines
 }
 
-proc rocsa::benches::twotone_body {devices} {
+proc rocsa::benches::twotone_body {} {
     variable twotone_plan
     dict with twotone_plan {}
     set lines [source_lines $tones]

@@ -331,6 +331,131 @@ test tones-figures-missing {output that lacks a figure fails, and so does one th
         [error_of {rocsa::figures "op1db_dbm = -inf\n" {op1db_dbm}}]
 } -result {{output: figure 'oip3_dbm' is missing} {output: figure 'op1db_dbm' is not a number (-inf)}}
 
+# settling limit, just inside and just past, with a supply current that ramps linearly
+
+# a copy of a case with its .param values replaced
+proc case_with {name case values} {
+    set text [rocsa::read_text [tones_case $case]]
+    foreach {parameter value} $values {
+        set changed [regsub -line "^(\\.param .*\\m$parameter)=\\S+" $text "\\1=$value" text]
+        if {!$changed} {
+            error "[tones_case $case]: no .param $parameter"
+        }
+    }
+    set path [file join [scratch $name] $case]
+    rocsa::write_text $path $text
+    return $path
+}
+
+# ramp rate that moves the mean current of the later of two windows by the ratio given against
+# the earlier, where both hold samples a step apart and the later one ends a step before stop
+proc ramp_rate {ratio window later_mean} {
+    return [expr {$ratio/($window - $ratio*$later_mean)}]
+}
+
+proc p1db_ramp {ratio} {
+    set timing [rocsa::benches::p1db_timing]
+    set step [dict get $timing step]
+    set count [dict get $timing count]
+    set later [expr {[dict get $timing stop] - ($count + 1)*$step/2.0}]
+    return [ramp_rate $ratio [expr {$count*$step}] $later]
+}
+
+proc twotone_ramp {ratio} {
+    set plan $rocsa::benches::twotone_plan
+    set step [expr {[dict get $plan window]/[dict get $plan points]}]
+    set half [expr {[dict get $plan points]/2}]
+    set later [expr {[dict get $plan settle] + [dict get $plan window] - ($half + 1)*$step/2.0}]
+    return [ramp_rate $ratio [expr {$half*$step}] $later]
+}
+
+proc settle_run {bench ratio name} {
+    set path [case_with $name settle_ramp.spice [list k [${bench}_ramp $ratio]]]
+    set status [catch {rocsa::benches::run $bench $path [typical] [run_name $name]} message]
+    set log [rocsa::read_text [file join [run_folder_of $name] run.log]]
+    set settle [dict get [rocsa::figures $log settle_worst_pct [run_folder_of $name]] settle_worst_pct]
+    set withheld [regexp -line {^\S+ is withheld: the supply current} $log]
+    return [list $status [expr {abs($settle - 100*$ratio) < 0.005}] $withheld]
+}
+
+test tones-p1db-settle-inside {a supply current that moves by 0.9 % between the windows passes, and the bench reads 0.9 %} -body {
+    settle_run p1db 0.009 p1db_settle_inside
+} -result {0 1 0}
+
+test tones-p1db-settle-past {a supply current that moves by 1.1 % between the windows withholds the figures} -body {
+    settle_run p1db 0.011 p1db_settle_past
+} -result {1 1 1}
+
+test tones-twotone-settle-inside {a supply current that moves by 0.9 % between the halves of the window passes} -body {
+    settle_run twotone 0.009 twotone_settle_inside
+} -result {0 1 0}
+
+test tones-twotone-settle-past {a supply current that moves by 1.1 % between the halves of the window withholds OIP3} -body {
+    settle_run twotone 0.011 twotone_settle_past
+} -result {1 1 1}
+
+# the worst settling over steps and drives, with only the small or only the large drives drifting
+proc gated_run {bench sense level ratio name} {
+    set path [case_with $name settle_gated.spice [list k [${bench}_ramp $ratio] sense $sense level $level]]
+    set status [catch {rocsa::benches::run $bench $path [typical] [run_name $name]}]
+    set log [rocsa::read_text [file join [run_folder_of $name] run.log]]
+    set settle [dict get [rocsa::figures $log settle_worst_pct [run_folder_of $name]] settle_worst_pct]
+    return [list $status [expr {abs($settle - 100*$ratio) < 0.05}]]
+}
+
+test tones-p1db-settle-orders {the worst step is kept whether the small-signal step or the large drives drift} -body {
+    list [gated_run p1db -1 0.05 0.02 p1db_gated_small] [gated_run p1db 1 0.05 0.02 p1db_gated_large]
+} -result {{1 1} {1 1}}
+
+test tones-twotone-settle-orders {the worse drive is kept whether the lower or the upper drive drifts} -body {
+    list [gated_run twotone -1 0.025 0.02 twotone_gated_low] [gated_run twotone 1 0.025 0.02 twotone_gated_high]
+} -result {{1 1} {1 1}}
+
+# the worse IM3 product, below the tones in one case and above them in the other
+
+# output per half over the stage's own voltage at a frequency, with the case's capacitor
+proc filter_gain {case frequency} {
+    set omega [expr {2*acos(-1)*$frequency}]
+    set c [case_parameter [tones_case $case] c]
+    set admittance [list 0.0 [expr {$omega*$c}]]
+    if {$case eq "cubic_lowpass.spice"} {
+        set load [cx::div {1.0 0.0} [cx::add {0.02 0.0} $admittance]]
+        return [cx::abs [cx::div $load [cx::add {50.0 0.0} $load]]]
+    }
+    set series [cx::div {1.0 0.0} $admittance]
+    return [cx::abs [cx::div {50.0 0.0} [cx::add {100.0 0.0} $series]]]
+}
+
+proc filtered_hand {case} {
+    set path [tones_case $case]
+    set a1 [case_parameter $path a1]
+    set a3 [case_parameter $path a3]
+    set b [stage_input [dict get $rocsa::benches::twotone_plan low_dbm]]
+    set tone_amplitude [expr {$a1*$b - 2.25*$a3*$b**3}]
+    set im3_amplitude [expr {0.75*$a3*$b**3}]
+    set powers {}
+    foreach {tag frequency amplitude} [list im_low 5.35e9 $im3_amplitude tone_low 5.45e9 $tone_amplitude \
+                                           tone_high 5.55e9 $tone_amplitude im_high 5.65e9 $im3_amplitude] {
+        set volts [expr {$amplitude*[filter_gain $case $frequency]}]
+        dict set powers $tag [expr {$volts*$volts/50.0}]
+    }
+    dict with powers {}
+    return [dict create \
+        tone_dbm [dbm [expr {($tone_low + $tone_high)/2}]] \
+        im3_dbm [dbm [expr {max($im_low, $im_high)}]] \
+        lower_worse [expr {$im_low > $im_high}] \
+        spread_db [expr {abs(10*log10($im_low/$im_high))}]]
+}
+
+test tones-im3-orders {im3_dbm is the worse product when it lies below the tones and when it lies above} -body {
+    lmap case {cubic_lowpass.spice cubic_highpass.spice} {
+        set hand [filtered_hand $case]
+        set figures [bench_run twotone tones/$case twotone_[file rootname $case]]
+        list [dict get $hand lower_worse] [expr {[dict get $hand spread_db] > 0.3}] \
+            [compare $figures [list tone_dbm [dict get $hand tone_dbm] 0.05 im3_dbm [dict get $hand im3_dbm] 0.05]]
+    }
+} -result {{1 1 {}} {0 1 {}}}
+
 # drive and netlist reading, without ngspice
 
 test tones-amplitude {open-circuit amplitude of each half for the available power} -body {
