@@ -1,42 +1,47 @@
 ROCSA := tclsh bin/rocsa
 
-.PHONY: all characterisation size schematic benches layout verify test tcltest signoff clean
+.PHONY: all setup characterisation size schematic benches layout verify test tcltest signoff clean
 
-all: characterisation size schematic benches layout
+all: setup characterisation size schematic benches layout
+
+# installs the Debian packages that are missing (never upgrading one) and checks every tool
+setup:
+	bin/setup
 
 # the committed table is written by a plain `rocsa characterise`; sign-off compares it with this one
-characterisation:
+characterisation: setup
 	$(ROCSA) characterise --out build/characterisation
 
 # the committed sizing is written by `rocsa size specs/ppa5g.tcl`; sign-off compares it with this one
-size:
+size: setup
 	$(ROCSA) size specs/ppa5g.tcl --out build/size
 
-schematic:
+schematic: setup
 	$(ROCSA) schematic
 
-benches: schematic
+benches: setup schematic
 	$(ROCSA) benches
 
-layout: schematic
+layout: setup schematic
 	$(ROCSA) layout
 
-# the sign-off runs even when a Tcl test fails, so that one run shows both
-test:
+# the sign-off runs even when a Tcl test fails, so that one run shows both; verify comes after
+# it because it reads the extracted netlist that the sign-off writes
+test: setup
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
-	$(ROCSA) verify || status=1; \
 	signoff run signoff/ppa5g.toml || status=1; \
+	$(ROCSA) verify || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-tcltest:
+tcltest: setup
 	tclsh tests/all.tcl
 
-verify:
+verify: setup
 	$(ROCSA) verify
 
-signoff:
+signoff: setup
 	signoff run signoff/ppa5g.toml
 
 clean:

@@ -18,8 +18,8 @@ described in `doc/design.rst`.
 
 Two commands do all set-up and work, from the project root:
 
-    make         # every view of ppa5g from source: device table, sizing, schematics, netlists, benches, GDS
-    make test    # the Tcl tests, `rocsa verify`, then `signoff run signoff/ppa5g.toml`, then the pending list
+    make         # set-up, then every view of ppa5g from source: device table, sizing, schematics, netlists, benches, GDS
+    make test    # the Tcl tests, `signoff run signoff/ppa5g.toml`, `rocsa verify`, then the pending list
 
 `bin/rocsa` is the tool itself (`tclsh bin/rocsa help`). Its steps read and write files, so each
 can be run alone:
@@ -32,7 +32,7 @@ can be run alone:
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
 | `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice` and `twotone.spice`, the last two with probes on every npn13G2 and lv MOS of the schematic netlist |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
-| `rocsa verify` | runs the sparam and p1db benches and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice, or when the OP1dB verdict (within 2 dB) and the row `rocsa:predict:op1db` of the pending list disagree (`make test` runs it) |
+| `rocsa verify` | runs the sparam and p1db benches and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice, or when the OP1dB verdict (within 2 dB) and the row `rocsa:predict:op1db` of the pending list disagree. It also runs the operating point of the extracted netlist that the sign-off wrote (`--extracted PATH`), prints every budget node's shift at each corner with the largest, and holds the largest shift of a bias node (vb1, vb2 and the bias cell's nets) to 20 mV against the row `rocsa:extracted-bias` in the same way (`make test` runs it after the sign-off) |
 
 ## Sign-off
 
@@ -49,8 +49,12 @@ which `make test` prints, and no release is cut while that file holds a row.
 
 Tcl 8.6 with tcllib, Python 3.11 or later (for `tomllib`), GNU make, ngspice 45, gnuplot, xschem 3.4,
 Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2
-kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. `.ci/run` installs the Debian packages and
-fails with the name of any tool that is missing from the PATH.
+kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. Every make target runs `bin/setup` first. It installs the Debian
+packages that are missing (tcl, tcllib, make, python3, git, rsync, gnuplot-nox) with `apt-get
+install --no-upgrade`, so that no package already there is upgraded or removed, refreshes the
+package lists only when that install fails, and fails with the name of every tool still missing
+from the PATH; without root it prints the one command to run as root and fails. `bin/setup
+--check` only checks the tools. `.ci/run` runs `bin/setup`, then `make` and `make test` with an empty HOME.
 
 ## Repository
 
