@@ -41,13 +41,27 @@ let mos_rest_next = vecmax(abs(v(xdut.xxbias.pg) - v(xdut.xxbias.ya)))
 let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
 let mos_rest_next = vecmax(abs(v(vcc) - v(xdut.xxbias.ya)))
 let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(v(xdut.xxbias.nd) - v(xdut.xxbias.pg)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(v(vcc) - v(xdut.xxbias.nd)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(0 - v(xdut.xxbias.ng)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
 let mos_rest_next = vecmax(abs(v(xdut.xxbias.pg) - v(xdut.xxbias.x)))
 let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
 let mos_rest_next = vecmax(abs(v(vcc) - v(xdut.xxbias.x)))
 let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(v(xdut.vb1) - v(xdut.xxbias.ng)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(0 - v(xdut.vb1)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
 let mos_rest_next = vecmax(abs(v(xdut.vb2) - v(xdut.xxbias.pg)))
 let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
 let mos_rest_next = vecmax(abs(v(vcc) - v(xdut.vb2)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(v(xdut.xxbias.ng) - v(xdut.xxbias.t)))
+let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
+let mos_rest_next = vecmax(abs(0 - v(xdut.xxbias.t)))
 let mos_rest = mos_rest*(mos_rest ge mos_rest_next) + mos_rest_next*(mos_rest lt mos_rest_next)
 let {$state}.mos_rest = mos_rest
 setplot $state
@@ -292,6 +306,8 @@ let vce_peak_next = vecmax(v(xdut.xxbias.ya) - v(xdut.xxbias.nb))
 let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
 let vce_peak_next = vecmax(v(xdut.xxbias.nb) - 0)
 let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
+let vce_peak_next = vecmax(v(xdut.xxbias.nd) - v(xdut.xxbias.ne))
+let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
 let vce_peak_next = vecmax(v(xdut.xxbias.x) - v(xdut.xxbias.y))
 let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
 let vce_peak_next = vecmax(v(xdut.xxbias.y) - v(xdut.xxbias.qr_e1))
@@ -302,10 +318,6 @@ let vce_peak_next = vecmax(v(vcc) - v(xdut.xxbias.hc))
 let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
 let vce_peak_next = vecmax(v(xdut.xxbias.hc) - v(xdut.vb1))
 let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
-let vce_peak_next = vecmax(v(xdut.vb1) - 0)
-let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
-let vce_peak_next = vecmax(v(xdut.xxbias.t) - 0)
-let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
 let vce_peak_next = vecmax(v(xdut.vb2) - v(xdut.xxbias.sc))
 let vce_peak = vce_peak*(vce_peak ge vce_peak_next) + vce_peak_next*(vce_peak lt vce_peak_next)
 let vce_peak_next = vecmax(v(xdut.xxbias.sc) - 0)
@@ -315,13 +327,27 @@ let mos_driven_next = vecmax(abs(v(xdut.xxbias.pg) - v(xdut.xxbias.ya)))
 let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
 let mos_driven_next = vecmax(abs(v(vcc) - v(xdut.xxbias.ya)))
 let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(v(xdut.xxbias.nd) - v(xdut.xxbias.pg)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(v(vcc) - v(xdut.xxbias.nd)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(0 - v(xdut.xxbias.ng)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
 let mos_driven_next = vecmax(abs(v(xdut.xxbias.pg) - v(xdut.xxbias.x)))
 let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
 let mos_driven_next = vecmax(abs(v(vcc) - v(xdut.xxbias.x)))
 let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(v(xdut.vb1) - v(xdut.xxbias.ng)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(0 - v(xdut.vb1)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
 let mos_driven_next = vecmax(abs(v(xdut.vb2) - v(xdut.xxbias.pg)))
 let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
 let mos_driven_next = vecmax(abs(v(vcc) - v(xdut.vb2)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(v(xdut.xxbias.ng) - v(xdut.xxbias.t)))
+let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
+let mos_driven_next = vecmax(abs(0 - v(xdut.xxbias.t)))
 let mos_driven = mos_driven*(mos_driven ge mos_driven_next) + mos_driven_next*(mos_driven lt mos_driven_next)
 let {$state}.vce_peak = vce_peak
 let {$state}.mos_driven = mos_driven

@@ -1,5 +1,6 @@
 namespace eval rocsa::circuit {
     variable mirror_params {}
+    variable nmos_params {}
 }
 
 proc rocsa::circuit::npn {name c b e} {
@@ -52,15 +53,20 @@ proc rocsa::circuit::cap {name value top bottom} {
     return $devices
 }
 
-proc rocsa::circuit::pmos {name d g} {
+# lv MOS units: pmos with source and well on vcc, nmos with source and body on gnd
+proc rocsa::circuit::mos {kind name d g} {
     variable mirror_params
-    return [list name $name kind sg13_lv_pmos pins [list D $d G $g S vcc B vcc] params $mirror_params]
+    variable nmos_params
+    if {$kind eq "pmos"} {
+        return [list name $name kind sg13_lv_pmos pins [list D $d G $g S vcc B vcc] params $mirror_params]
+    }
+    return [list name $name kind sg13_lv_nmos pins [list D $d G $g S gnd B gnd] params $nmos_params]
 }
 
-proc rocsa::circuit::pmoss {prefix count d g} {
+proc rocsa::circuit::mos_units {kind prefix count d g} {
     set devices {}
     for {set index 1} {$index <= $count} {incr index} {
-        lappend devices [pmos ${prefix}_$index $d $g]
+        lappend devices [mos $kind ${prefix}_$index $d $g]
     }
     return $devices
 }
@@ -89,12 +95,13 @@ proc rocsa::circuit::driver {sizing} {
 
 proc rocsa::circuit::bias {sizing} {
     variable mirror_params
-    set mirror [dict get $sizing mirror]
-    set mirror_params [concat [micrometres $mirror] {ng 1}]
+    variable nmos_params
+    set mirror_params [concat [micrometres [dict get $sizing mirror]] {ng 1}]
+    set nmos_params [concat [micrometres [dict get $sizing nmos]] {ng 1}]
     set devices {}
 
     # delta-VBE core with its start-up resistor
-    lappend devices [pmos mp1 pg pg] {*}[pmoss mp2 [dict get $sizing core_mirror_units] ya pg]
+    lappend devices [mos pmos mp1 pg pg] {*}[mos_units pmos mp2 [dict get $sizing core_mirror_units] ya pg]
     lappend devices {*}[npns qd1 [dict get $sizing level_shift_units] pg pg xb]
     lappend devices {*}[npns qb [dict get $sizing core_large_units] xb nb r1]
     lappend devices [resistor r1 [dict get $sizing reference] r1 gnd]
@@ -102,22 +109,28 @@ proc rocsa::circuit::bias {sizing} {
     lappend devices {*}[npns qa [dict get $sizing core_small_units] nb nb gnd]
     lappend devices [resistor rstart [dict get $sizing startup] vcc nb]
 
+    # nmos mirror of the sinks, fed from the core through a drop element that keeps the pmos
+    # drain within 1.5 V of its well
+    lappend devices {*}[mos_units pmos mp5 [dict get $sizing sink_leg_units] nd pg]
+    lappend devices [npn qd3 nd nd ne] [resistor rnd [dict get $sizing sink_drop] ne ng]
+    lappend devices {*}[mos_units nmos mn0 [dict get $sizing sink_diode_units] ng ng]
+
     # replica of the input and cascode units, buffered onto vb1
     set replica [dict get $sizing replica_units]
-    lappend devices {*}[pmoss mp3 [dict get $sizing replica_mirror_units] x pg]
+    lappend devices {*}[mos_units pmos mp3 [dict get $sizing replica_mirror_units] x pg]
     lappend devices {*}[npns qrc $replica x vb2 y]
     lappend devices {*}[degenerated qr $replica y vb1r rrdeg [dict get $sizing degeneration]]
     lappend devices [resistor rrb [dict get $sizing replica_base] vb1 vb1r]
     lappend devices {*}[cap crep [dict get $sizing replica_cap] x xz]
     lappend devices [resistor rz [dict get $sizing replica_zero] xz gnd]
     lappend devices [npn qdh vcc vcc hc] [npn qh hc x vb1]
-    lappend devices {*}[npns qsink [dict get $sizing buffer_sink_units] vb1 nb gnd]
+    lappend devices {*}[mos_units nmos mn1 [dict get $sizing buffer_sink_units] vb1 ng]
     lappend devices {*}[cap cvb1 [dict get $sizing input_bias_cap] vb1 gnd]
 
     # cascode base shunt regulator
-    lappend devices {*}[pmoss mp4 [dict get $sizing cascode_mirror_units] vb2 pg]
+    lappend devices {*}[mos_units pmos mp4 [dict get $sizing cascode_mirror_units] vb2 pg]
     lappend devices [resistor r2 [dict get $sizing cascode_drop] vb2 t]
-    lappend devices {*}[npns qi5 [dict get $sizing cascode_sink_units] t nb gnd]
+    lappend devices {*}[mos_units nmos mn2 [dict get $sizing cascode_sink_units] t ng]
     lappend devices [npn qds vb2 vb2 sc] [npn qs sc t gnd]
     lappend devices {*}[cap cvb2 [dict get $sizing cascode_bias_cap] vb2 gnd]
     return [list ports {vcc gnd vb1 vb2} devices $devices]

@@ -32,7 +32,7 @@ proc rocsa::kit::checked_request {request} {
         rocsa::fail "kit probe: the request is not a dict"
     }
     foreach key [dict keys $request] {
-        if {$key ni {resistors caps pmos diodes mirror}} {
+        if {$key ni {resistors caps pmos diodes mirror nmos}} {
             rocsa::fail "kit probe: unknown request key '$key'"
         }
     }
@@ -117,6 +117,34 @@ proc rocsa::kit::checked_request {request} {
             rocsa::fail "kit probe: the mirror request has no drain voltages"
         }
         dict set checked mirror [dict create reference [dict get $mirror reference] drains $drains]
+    }
+
+    if {[dict exists $request nmos]} {
+        set nmos [dict get $request nmos]
+        if {[catch {dict size $nmos}]} {
+            rocsa::fail "kit probe: the nmos request is not a dict"
+        }
+        foreach key [dict keys $nmos] {
+            if {$key ni {w lengths currents reference drains}} {
+                rocsa::fail "kit probe: unknown nmos request key '$key'"
+            }
+        }
+        foreach key {w lengths currents reference drains} {
+            if {![dict exists $nmos $key]} {
+                rocsa::fail "kit probe: the nmos request has no '$key'"
+            }
+        }
+        positive [dict get $nmos w] "nmos width in um"
+        positive [dict get $nmos reference] "nmos mirror reference current in A"
+        set checked_nmos [dict create w [dict get $nmos w] reference [dict get $nmos reference]]
+        foreach {key noun unit} {lengths "nmos length" um currents "nmos current" A drains "nmos mirror vds" V} {
+            set values [distinct [dict get $nmos $key] $noun $unit]
+            if {[llength $values] == 0} {
+                rocsa::fail "kit probe: the nmos request has no $key"
+            }
+            dict set checked_nmos $key $values
+        }
+        dict set checked nmos $checked_nmos
     }
     return $checked
 }
@@ -282,6 +310,36 @@ proc rocsa::kit::deck {case request} {
         lappend lines ""
     }
 
+    if {[dict exists $request nmos]} {
+        set nmos [dict get $request nmos]
+        lappend lines "* diode-connected nmos at each length and current, and a mirror at each length"
+        set length_index 0
+        foreach length [dict get $nmos lengths] {
+            set size "w=[number [dict get $nmos w]]u l=[number $length]u ng=1"
+            set index 0
+            foreach current [dict get $nmos currents] {
+                set node nn${length_index}_$index
+                lappend lines "xn${length_index}_$index $node $node 0 0 sg13_lv_nmos $size"
+                lappend lines "in${length_index}_$index 0 $node dc [number $current]"
+                lappend control "let vgs_${length_index}_$index = v($node)" "print vgs_${length_index}_$index"
+                incr index
+            }
+            set reference nnref$length_index
+            lappend lines "xnref$length_index $reference $reference 0 0 sg13_lv_nmos $size"
+            lappend lines "inref$length_index 0 $reference dc [number [dict get $nmos reference]]"
+            set index 0
+            foreach vds [dict get $nmos drains] {
+                lappend lines "xnout${length_index}_$index nnout${length_index}_$index $reference 0 0 sg13_lv_nmos $size"
+                lappend lines "vnout${length_index}_$index nnout${length_index}_$index 0 dc [number $vds]"
+                lappend control "let nratio_${length_index}_$index = -i(vnout${length_index}_$index) / [number [dict get $nmos reference]]" \
+                    "print nratio_${length_index}_$index"
+                incr index
+            }
+            incr length_index
+        }
+        lappend lines ""
+    }
+
     lappend lines "* one npn13G2, only for its model card" "xq 0 0 0 0 npn13G2 Nx=1" ""
     foreach parameter [concat tnom $hbt_laws] {
         lappend control "let hbt_$parameter = @${hbt_model}\[$parameter\]" "print hbt_$parameter"
@@ -355,6 +413,16 @@ proc rocsa::kit::figure_names {request} {
         lappend names mirror_vsg
         for {set index 0} {$index < [llength [dict get $request mirror drains]]} {incr index} {
             lappend names ratio_$index
+        }
+    }
+    if {[dict exists $request nmos]} {
+        for {set length 0} {$length < [llength [dict get $request nmos lengths]]} {incr length} {
+            for {set index 0} {$index < [llength [dict get $request nmos currents]]} {incr index} {
+                lappend names vgs_${length}_$index
+            }
+            for {set index 0} {$index < [llength [dict get $request nmos drains]]} {incr index} {
+                lappend names nratio_${length}_$index
+            }
         }
     }
     return $names
@@ -436,6 +504,38 @@ proc rocsa::kit::results {output request temp origin} {
         }
         dict set result mirror $pairs
         dict set result mirror_vsg [dict get $figures mirror_vsg]
+    }
+
+    if {[dict exists $request nmos]} {
+        set nmos [dict get $request nmos]
+        set lengths [dict create]
+        set length_index 0
+        foreach length [dict get $nmos lengths] {
+            set vgs {}
+            set index 0
+            foreach current [dict get $nmos currents] {
+                lappend vgs [list $current [dict get $figures vgs_${length_index}_$index]]
+                incr index
+            }
+            set ratio {}
+            set index 0
+            foreach vds [dict get $nmos drains] {
+                lappend ratio [list $vds [dict get $figures nratio_${length_index}_$index]]
+                incr index
+            }
+            # a diode's gate voltage rises with its current, and a drain current with vds
+            foreach {pairs noun} [list $vgs "gate voltage with the current" $ratio "mirror ratio with vds"] {
+                set sorted [lsort -real -index 0 $pairs]
+                foreach lower [lrange $sorted 0 end-1] higher [lrange $sorted 1 end] {
+                    if {!([lindex $higher 1] > [lindex $lower 1])} {
+                        rocsa::fail "$origin: the nmos of $length um: the $noun does not rise ([lindex $lower 1] at [lindex $lower 0], [lindex $higher 1] at [lindex $higher 0])"
+                    }
+                }
+            }
+            dict set lengths $length [dict create vgs $vgs ratio $ratio]
+            incr length_index
+        }
+        dict set result nmos [dict create w [dict get $nmos w] lengths $lengths]
     }
     return $result
 }
@@ -533,4 +633,61 @@ proc rocsa::kit::mirror_ratio {probe_case vsd} {
         rocsa::fail "no pmos mirror was probed"
     }
     return [between [dict get $probe_case mirror] $vsd linear "mirror vsd" V]
+}
+
+# the nmos of one probed length
+proc rocsa::kit::nmos_length {probe_case l} {
+    if {![dict exists $probe_case nmos]} {
+        rocsa::fail "no nmos was probed"
+    }
+    foreach length [dict keys [dict get $probe_case nmos lengths]] {
+        if {$length == $l} {
+            return [dict get $probe_case nmos lengths $length]
+        }
+    }
+    rocsa::fail "no nmos of length $l um was probed (probed: [join [dict keys [dict get $probe_case nmos lengths]] {, }])"
+}
+
+proc rocsa::kit::nmos_vgs {probe_case l current} {
+    positive $current "nmos current in A" kit
+    return [between [dict get [nmos_length $probe_case $l] vgs] $current log "nmos current" A]
+}
+
+# gm/I of a diode-connected nmos, from the probed points on either side of the current
+proc rocsa::kit::nmos_gm_over_i {probe_case l current} {
+    positive $current "nmos current in A" kit
+    set pairs [lsort -real -index 0 [dict get [nmos_length $probe_case $l] vgs]]
+    if {$current < [lindex $pairs 0 0] || $current > [lindex $pairs end 0]} {
+        rocsa::fail "nmos current $current A lies outside the probed [lindex $pairs 0 0] to [lindex $pairs end 0] A"
+    }
+    set index 1
+    while {$index < [llength $pairs] - 1 && [lindex $pairs $index 0] < $current} {
+        incr index
+    }
+    lassign [lindex $pairs $index-1] i_1 v_1
+    lassign [lindex $pairs $index] i_2 v_2
+    return [expr {log(double($i_2) / $i_1) / ($v_2 - $v_1)}]
+}
+
+# drain current over the diode's at a drain-source voltage, both at the probe's reference current
+proc rocsa::kit::nmos_ratio {probe_case l vds} {
+    positive $vds "nmos mirror vds in V" kit
+    return [between [dict get [nmos_length $probe_case $l] ratio] $vds linear "nmos mirror vds" V]
+}
+
+# the lv nmos mismatch of the kit: one sigma of the threshold in V and of the mobility factor,
+# each for a gate area of 1 um^2
+proc rocsa::kit::nmos_mismatch {{path ""}} {
+    if {$path eq ""} {
+        set path [rocsa::kit_file libs.tech ngspice models sg13g2_moslv_mismatch.lib]
+    }
+    set text [rocsa::read_text $path]
+    set result [dict create]
+    foreach {key name} {threshold sg13g2_lv_nmos_delvto_mm mobility sg13g2_lv_nmos_factuo_mm} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+            rocsa::fail "$path: no .param $name"
+        }
+        dict set result $key [positive $value $name $path]
+    }
+    return $result
 }

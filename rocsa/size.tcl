@@ -4,6 +4,7 @@ namespace eval rocsa::size {
         mismatch_sigma_unit mismatch_allowance_sigma vce_saturation cascode_peak_ratio input_units degeneration_ohm
         cascode_base_v load_ohm steps degeneration_width load_width termination_width
         reference_width cascode_drop_width coupling_reactance coupling_unit fixed
+        nmos_width nmos_lengths sink_ratio_error sink_drop_width supply_high
     }
     variable margin_names {gain_db op1db_dbm oip3_dbm icc_ma vce_peak_v mos_vmax_v mu}
 
@@ -43,7 +44,7 @@ proc rocsa::size::load_spec {path} {
 
     foreach name {centre load source supply mismatch_sigma_unit mismatch_allowance_sigma vce_saturation cascode_peak_ratio
                   degeneration_width load_width termination_width reference_width cascode_drop_width
-                  coupling_reactance coupling_unit steps} {
+                  coupling_reactance coupling_unit steps nmos_width sink_ratio_error sink_drop_width supply_high} {
         if {![rocsa::sizing::positive [dict get $spec $name]]} {
             rocsa::fail "$path: $name = '[dict get $spec $name]' is not a positive number"
         }
@@ -77,6 +78,20 @@ proc rocsa::size::load_spec {path} {
         if {![rocsa::sizing::positive $last] || ![rocsa::sizing::positive $step]} {
             rocsa::fail "$path: lever $name has a last value or step that is not positive"
         }
+    }
+    set lengths [dict get $spec nmos_lengths]
+    if {[llength $lengths] == 0} {
+        rocsa::fail "$path: nmos_lengths is empty"
+    }
+    set previous 0
+    foreach length $lengths {
+        if {![rocsa::sizing::positive $length] || $length <= $previous} {
+            rocsa::fail "$path: nmos_lengths must be positive and rising, not '$lengths'"
+        }
+        set previous $length
+    }
+    if {[dict get $spec supply_high] < 1} {
+        rocsa::fail "$path: supply_high = '[dict get $spec supply_high]' is below 1"
     }
     if {[llength [dict get $spec fixed]] % 2} {
         rocsa::fail "$path: fixed is garbled"
@@ -234,6 +249,10 @@ proc rocsa::size::mirror {context vsd} {
     return [rocsa::kit::mirror_ratio [dict get $context probe] $vsd]
 }
 
+proc rocsa::size::nmos_ratio {context l vds} {
+    return [rocsa::kit::nmos_ratio [dict get $context probe] $l $vds]
+}
+
 # a diode-connected unit, whose VCE is its own VBE
 proc rocsa::size::diode {context current} {
     set vbe [vbe $context $current 0.85]
@@ -300,17 +319,17 @@ proc rocsa::size::operating_point {sizing context} {
     set rt [resistor $context [dict get $sizing termination]]
     set rc [resistor $context [dict get $sizing load]]
     set rrb [resistor $context [dict get $sizing replica_base]]
+    set rnd [resistor $context [dict get $sizing sink_drop]]
     set small [dict get $sizing core_small_units]
     set large [dict get $sizing core_large_units]
-    set sink [dict get $sizing buffer_sink_units]
-    set qi5 [dict get $sizing cascode_sink_units]
+    set nmos_l [dict get $sizing nmos l]
     set replica [dict get $sizing replica_units]
     set inputs [dict get $sizing input_units]
     set cascodes [dict get $sizing cascode_units]
 
     # guesses for the loop
     set v [dict create vb1 0.9 vb2 1.6 x 1.7 y 0.75 hc 1.65 c 1.6 mid 0.75 sc 0.8 nb 0.8 ya 1.6 e_in 0.01 \
-               e_qr 0.01 ib_in 0 ib_cas 0 ib_qh 0 ib_qr 0]
+               e_qr 0.01 ib_in 0 ib_cas 0 ib_qh 0 ib_qr 0 nd 1.4 t 0.8]
     set settled 0
     for {set pass 0} {$pass < 60} {incr pass} {
         set before [list [dict get $v vb1] [dict get $v vb2] [dict get $v c]]
@@ -332,17 +351,28 @@ proc rocsa::size::operating_point {sizing context} {
         }
         set ic_qa [dict get $v ic_qa]
 
+        # nmos sink mirror: the pmos leg through qd3 and rnd into the nmos diode
+        set i_leg [expr {[dict get $sizing sink_leg_units] * $i0 * [mirror $context [expr {$vcc - [dict get $v nd]}]]}]
+        set i_unit [expr {$i_leg / [dict get $sizing sink_diode_units]}]
+        set ng [rocsa::kit::nmos_vgs [dict get $context probe] $nmos_l $i_unit]
+        set ne [expr {$ng + $i_leg * $rnd}]
+        dict set v ng $ng
+        dict set v ne $ne
+        dict set v nd [expr {$ne + [diode $context $i_leg]}]
+        dict set v i_leg $i_leg
+        dict set v i_unit $i_unit
+
         # cascode base shunt regulator
-        set i_qi5 [expr {$ic_qa * double($qi5) / $small}]
+        set i_mn2 [expr {[dict get $sizing cascode_sink_units] * $i_unit * [nmos_ratio $context $nmos_l [dict get $v t]]}]
         set mirror_cas [expr {[dict get $sizing cascode_mirror_units] * $i0 * [mirror $context [expr {$vcc - [dict get $v vb2]}]]}]
-        set ic_qs [expr {$mirror_cas - $i_qi5 - [dict get $v ib_cas]}]
+        set ic_qs [expr {$mirror_cas - $i_mn2 - [dict get $v ib_cas]}]
         if {$ic_qs <= 0} {
             rocsa::fail "the cascode base regulator has no current left for its shunt (the bases take [format %.3g [dict get $v ib_cas]] A)"
         }
         set beta_qs [beta $context $ic_qs [dict get $v sc]]
         set ic_qs [expr {$ic_qs / (1 + 1 / $beta_qs)}]
         set t [vbe $context $ic_qs [dict get $v sc]]
-        set vb2 [expr {$t + $r2 * ($i_qi5 + $ic_qs / $beta_qs)}]
+        set vb2 [expr {$t + $r2 * ($i_mn2 + $ic_qs / $beta_qs)}]
         if {$vb2 > $vcc - 0.3} {
             rocsa::fail "[dict get $context name]: the cascode base would sit at [format %.2f $vb2] V, where its PMOS mirror leaves saturation"
         }
@@ -350,7 +380,7 @@ proc rocsa::size::operating_point {sizing context} {
         dict set v t $t
         dict set v vb2 $vb2
         dict set v ic_qs $ic_qs
-        dict set v i_qi5 $i_qi5
+        dict set v i_mn2 $i_mn2
 
         # replica and its follower onto vb1
         set i_x [expr {[dict get $sizing replica_mirror_units] * $i0 * [mirror $context [expr {$vcc - [dict get $v x]}]]}]
@@ -363,7 +393,7 @@ proc rocsa::size::operating_point {sizing context} {
         set e_qr [expr {$ic_qr * (1 + 1 / $beta_qr) * $rdeg}]
         set vb1r [expr {[vbe $context $ic_qr [expr {$y - $e_qr}]] + $e_qr}]
         set vb1 [expr {$vb1r + $replica * $ic_qr / $beta_qr * $rrb}]
-        set i_sink [expr {$ic_qa * double($sink) / $small}]
+        set i_sink [expr {[dict get $sizing buffer_sink_units] * $i_unit * [nmos_ratio $context $nmos_l [dict get $v vb1]]}]
         set ie_qh [expr {$i_sink + 2 * $inputs * [dict get $v ib_in] + $replica * $ic_qr / $beta_qr}]
         set beta_qh [beta $context $ie_qh [expr {[dict get $v hc] - $vb1}]]
         set ic_qh [expr {$ie_qh * $beta_qh / ($beta_qh + 1)}]
@@ -417,8 +447,8 @@ proc rocsa::size::operating_point {sizing context} {
         rocsa::fail "the operating point at [dict get $context name] did not settle in 60 passes"
     }
 
-    # supply current: the four mirrors, the start-up resistor, the follower and both loads
-    set mirrors [expr {$i0 + [dict get $v mirror_core] + $i_x + $mirror_cas}]
+    # supply current: the five mirrors, the start-up resistor, the follower and both loads
+    set mirrors [expr {$i0 + [dict get $v mirror_core] + $i_x + $mirror_cas + [dict get $v i_leg]}]
     set icc [expr {$mirrors + [dict get $v i_start] + [dict get $v ic_qh] + 2 * $cascodes * [dict get $v ic_cas]}]
     dict set v icc $icc
     dict set v i0 $i0
@@ -434,12 +464,11 @@ proc rocsa::size::operating_point {sizing context} {
 proc rocsa::size::core {context sizing i0 r1 rstart vcc nb ya} {
     set small [dict get $sizing core_small_units]
     set large [dict get $sizing core_large_units]
-    set others [expr {[dict get $sizing buffer_sink_units] + [dict get $sizing cascode_sink_units]}]
     set i_start [expr {($vcc - $nb) / $rstart}]
     set mirror [expr {[dict get $sizing core_mirror_units] * $i0 * [mirror $context [expr {$vcc - $ya}]]}]
     set beta_qb [beta $context [expr {$i0 / $large}] 0.9]
     set beta_qa [beta $context [expr {$mirror / $small}] $nb]
-    set ic_qa [expr {($mirror + $i_start - $i0 / $beta_qb) / (1 + (1 + double($others) / $small) / $beta_qa)}]
+    set ic_qa [expr {($mirror + $i_start - $i0 / $beta_qb) / (1 + 1.0 / $beta_qa)}]
     set nb [vbe $context [expr {$ic_qa / $small}] $nb]
     set v_r1 [expr {$i0 * (1 + 1 / $beta_qb) * $r1}]
     set pg [expr {$vcc - [rocsa::kit::vsg [dict get $context probe] $i0]}]
@@ -455,7 +484,8 @@ proc rocsa::size::nodes {v} {
     set nodes [dict create]
     foreach {name key} {vb1 vb1 vb2 vb2 b_p b mid_p mid c_p c qin_p_e1 e_in
                         xbias.pg pg xbias.xb xb xbias.nb nb xbias.r1 r1 xbias.ya ya xbias.x x
-                        xbias.y y xbias.vb1r vb1r xbias.qr_e1 e_qr xbias.hc hc xbias.t t xbias.sc sc} {
+                        xbias.y y xbias.vb1r vb1r xbias.qr_e1 e_qr xbias.hc hc xbias.t t xbias.sc sc
+                        xbias.nd nd xbias.ne ne xbias.ng ng} {
         dict set nodes $name [dict get $v $key]
     }
     dict set nodes vcc [dict get $v vcc]
@@ -475,16 +505,41 @@ proc rocsa::size::terminals {} {
         xbias.qr {xbias.y xbias.vb1r xbias.qr_e1}
         xbias.qdh {vcc vcc xbias.hc}
         xbias.qh {xbias.hc xbias.x vb1}
-        xbias.qsink {vb1 xbias.nb gnd}
-        xbias.qi5 {xbias.t xbias.nb gnd}
+        xbias.qd3 {xbias.nd xbias.nd xbias.ne}
         xbias.qds {vb2 vb2 xbias.sc}
         xbias.qs {xbias.sc xbias.t gnd}
     }
 }
 
-# drains of the lv PMOS mirrors; every source and well is on vcc and every gate on pg
-proc rocsa::size::mos_drains {} {
-    return {xbias.mp1 xbias.pg xbias.mp2 xbias.ya xbias.mp3 xbias.x xbias.mp4 vb2}
+# drain, gate, source and bulk of every lv MOS group
+proc rocsa::size::mos_terminals {} {
+    return {
+        xbias.mp1 {xbias.pg xbias.pg vcc vcc}
+        xbias.mp2 {xbias.ya xbias.pg vcc vcc}
+        xbias.mp3 {xbias.x xbias.pg vcc vcc}
+        xbias.mp4 {vb2 xbias.pg vcc vcc}
+        xbias.mp5 {xbias.nd xbias.pg vcc vcc}
+        xbias.mn0 {xbias.ng xbias.ng gnd gnd}
+        xbias.mn1 {vb1 xbias.ng gnd gnd}
+        xbias.mn2 {xbias.t xbias.ng gnd gnd}
+    }
+}
+
+# gate-source and drain-source voltage and the largest voltage across any two terminals
+proc rocsa::size::mos_voltages {nodes} {
+    set result [dict create]
+    dict for {group pins} [mos_terminals] {
+        set voltages [lmap pin $pins {dict get $nodes $pin}]
+        lassign $voltages d g s b
+        set largest 0.0
+        foreach first $voltages {
+            foreach second $voltages {
+                set largest [expr {max($largest, abs($first - $second))}]
+            }
+        }
+        dict set result $group [dict create vgs [expr {$g - $s}] vds [expr {$d - $s}] vmax $largest]
+    }
+    return $result
 }
 
 proc rocsa::size::hbt_voltages {nodes} {
@@ -496,16 +551,11 @@ proc rocsa::size::hbt_voltages {nodes} {
     return $result
 }
 
-# largest voltage across any two terminals, bulk included, of the mirror PMOS at rest
+# largest voltage across any two terminals, bulk included, of every lv MOS at rest
 proc rocsa::size::mos_vmax {nodes} {
-    set vcc [dict get $nodes vcc]
-    set gate [dict get $nodes xbias.pg]
     set worst 0.0
-    foreach {device drain} [mos_drains] {
-        set d [dict get $nodes $drain]
-        foreach pair [list [list $vcc $d] [list $vcc $gate] [list $gate $d]] {
-            set worst [expr {max($worst, abs([lindex $pair 0] - [lindex $pair 1]))}]
-        }
+    dict for {group voltages} [mos_voltages $nodes] {
+        set worst [expr {max($worst, [dict get $voltages vmax])}]
     }
     return $worst
 }
@@ -900,15 +950,26 @@ proc rocsa::size::kit_request {spec} {
     for {set k 0} {$k <= 16} {incr k} {
         lappend diodes [format %.4g [expr {1e-6 * 10 ** ($k / 4.0)}]]
     }
+    lappend resistors [list rppd [dict get $spec sink_drop_width]]
     set drains {}
     for {set k 4} {$k <= 15} {incr k} {
         lappend drains [format %.2f [expr {$k / 10.0}]]
     }
+    set nmos_currents {}
+    for {set k 0} {$k <= 32} {incr k} {
+        lappend nmos_currents [format %.4g [expr {5e-6 * 10 ** ($k / 16.0)}]]
+    }
+    set nmos_drains {}
+    for {set k 3} {$k <= 15} {incr k} {
+        lappend nmos_drains [format %.2f [expr {$k / 10.0}]]
+    }
 
-    # the mirror's output conductance, probed near the core current
+    # both mirrors' output conductance, probed near the core current
     return [dict create resistors [lsort -unique $resistors] caps [lsort -unique $caps] \
         pmos [dict create w [dict get $fixed mirror w] l [dict get $fixed mirror l] currents $currents] \
-        diodes $diodes mirror [dict create reference 45e-6 drains $drains]]
+        diodes $diodes mirror [dict create reference 45e-6 drains $drains] \
+        nmos [dict create w [dict get $spec nmos_width] lengths [dict get $spec nmos_lengths] \
+                  currents $nmos_currents reference 45e-6 drains $nmos_drains]]
 }
 
 proc rocsa::size::contexts {spec limits rows} {
@@ -977,6 +1038,8 @@ proc rocsa::size::derive {spec limits contexts levers} {
         l [length_for $typical rppd [dict get $spec termination_width] 50.0]]
     dict set sizing cascode_drop [list kind rppd w [dict get $spec cascode_drop_width] l 8.0]
     dict set sizing reference [list kind rsil w [dict get $spec reference_width] l 150.0]
+    dict set sizing sink_drop [list kind rppd w [dict get $spec sink_drop_width] l [shortest_resistor]]
+    dict set sizing nmos [list w [dict get $spec nmos_width] l [lindex [dict get $spec nmos_lengths] 0]]
 
     # coupling: the reactance at the band's low edge, with the least capacitance of any case
     set unit [dict get $spec coupling_unit]
@@ -991,7 +1054,7 @@ proc rocsa::size::derive {spec limits contexts levers} {
         for {set step 0} {$step < 4} {incr step} {
             set v [operating_point $sizing $typical]
             set drop [resistor $typical [dict get $sizing cascode_drop]]
-            set current [expr {[dict get $v i_qi5] + [dict get $v ic_qs] / [beta $typical [dict get $v ic_qs] [dict get $v sc]]}]
+            set current [expr {[dict get $v i_mn2] + [dict get $v ic_qs] / [beta $typical [dict get $v ic_qs] [dict get $v sc]]}]
             set wanted [expr {$drop + ([dict get $levers cascode_base_v] - [dict get $v vb2]) / $current}]
             dict set sizing cascode_drop l [length_for $typical rppd [dict get $spec cascode_drop_width] $wanted]
         }
@@ -1017,8 +1080,104 @@ proc rocsa::size::derive {spec limits contexts levers} {
                 break
             }
         }
+
+        # the sinks' length and drop once the reference is near its value
+        if {$pass == 0} {
+            dict set sizing nmos l [nmos_length $spec $sizing $contexts]
+            dict set sizing sink_drop [sink_drop $spec $limits $sizing $contexts]
+        }
     }
     return $sizing
+}
+
+# one sigma of a sink's current error against the nmos diode, from the kit's mismatch
+# parameters over the root of each side's gate area, at the diode's gm/I
+proc rocsa::size::sink_sigma {sizing gm_over_i sink_units} {
+    set mismatch [rocsa::kit::nmos_mismatch]
+    set area [expr {[dict get $sizing nmos w] * [dict get $sizing nmos l]}]
+    set unit [expr {hypot($gm_over_i * [dict get $mismatch threshold], [dict get $mismatch mobility])}]
+    return [expr {$unit * sqrt(1.0 / ($sink_units * $area) + 1.0 / ([dict get $sizing sink_diode_units] * $area))}]
+}
+
+# the sinks' current error against the nmos diode, the worse of the two: the part that the
+# drain voltages give through the output conductance plus 3 sigma of mismatch
+proc rocsa::size::sink_error {sizing context v} {
+    set probe [dict get $context probe]
+    set l [dict get $sizing nmos l]
+    set gm_over_i [rocsa::kit::nmos_gm_over_i $probe $l [dict get $v i_unit]]
+    set diode [rocsa::kit::nmos_ratio $probe $l [dict get $v ng]]
+    set worst 0.0
+    set result {}
+    foreach key {buffer_sink_units cascode_sink_units} drain {vb1 t} {
+        set systematic [expr {[rocsa::kit::nmos_ratio $probe $l [dict get $v $drain]] / $diode - 1}]
+        set random [expr {3 * [sink_sigma $sizing $gm_over_i [dict get $sizing $key]]}]
+        set error [expr {abs($systematic) + $random}]
+        if {$error >= $worst} {
+            set worst $error
+            set result [dict create gm_over_i $gm_over_i error $error systematic $systematic random $random]
+        }
+    }
+    return $result
+}
+
+# the shortest of the specification's nmos lengths whose sinks hold the error in every case
+proc rocsa::size::nmos_length {spec sizing contexts} {
+    foreach length [dict get $spec nmos_lengths] {
+        dict set sizing nmos l $length
+        set worst 0.0
+        foreach context $contexts {
+            set v [operating_point $sizing $context]
+            set worst [expr {max($worst, [dict get [sink_error $sizing $context $v] error])}]
+        }
+        if {$worst <= [dict get $spec sink_ratio_error]} {
+            return $length
+        }
+    }
+    rocsa::fail [format "no nmos length of %s um holds the sinks' error within %.1f %% (%.2f %% at the longest)" \
+        [join [dict get $spec nmos_lengths] {, }] [expr {100 * [dict get $spec sink_ratio_error]}] [expr {100 * $worst}]]
+}
+
+# a case at the raised supply that the drop element is sized for
+proc rocsa::size::raised {spec context} {
+    dict set context vdd [expr {[dict get $context vdd] * [dict get $spec supply_high]}]
+    dict set context name [dict get $context name]_raised
+    return $context
+}
+
+# the largest drain-to-well voltage of mp5 over every case at the raised supply, with its case
+proc rocsa::size::leg_stress {spec sizing contexts} {
+    set worst ""
+    foreach context $contexts {
+        set high [raised $spec $context]
+        set v [operating_point $sizing $high]
+        set vsd [expr {[dict get $high vdd] - [dict get $v nd]}]
+        if {$worst eq "" || $vsd > [lindex $worst 0]} {
+            set worst [list $vsd [dict get $context name] [dict get $v i_leg]]
+        }
+    }
+    return $worst
+}
+
+# rnd for mp5's drain-to-well voltage at the raised supply, aimed 10 mV inside the MOS row's bar
+proc rocsa::size::sink_drop {spec limits sizing contexts} {
+    set limit [dict get [rocsa::limits::spec $limits mos_voltage] max]
+    set bar [expr {$limit - [dict get $spec margins mos_vmax_v] - 0.01}]
+    set typical [context $contexts typical]
+    set width [dict get $spec sink_drop_width]
+    set shortest [list kind rppd w $width l [shortest_resistor]]
+    for {set step 0} {$step < 4} {incr step} {
+        lassign [leg_stress $spec $sizing $contexts] vsd where current
+        if {abs($vsd - $bar) < 0.002} {
+            break
+        }
+        set present [resistor $typical [dict get $sizing sink_drop]]
+        set wanted [expr {$present + ($vsd - $bar) / $current}]
+        if {$wanted <= [resistor $typical $shortest]} {
+            return $shortest
+        }
+        dict set sizing sink_drop l [length_for $typical rppd $width $wanted]
+    }
+    return [dict get $sizing sink_drop]
 }
 
 proc rocsa::size::allowance {spec sizing} {
@@ -1045,6 +1204,7 @@ proc rocsa::size::rows {} {
         icc_ma supply_current max
         vce_peak_v vce_peak max
         mos_vmax_v mos_voltage max
+        mos_vmax_raised_v mos_voltage max
         mu_min stability min
         mu_cm_min stability_common_mode min
     }
@@ -1053,6 +1213,9 @@ proc rocsa::size::rows {} {
 proc rocsa::size::margin_of {spec figure} {
     if {[string match mu* $figure]} {
         return [dict get $spec margins mu]
+    }
+    if {$figure eq "mos_vmax_raised_v"} {
+        return [dict get $spec margins mos_vmax_v]
     }
     return [dict get $spec margins $figure]
 }
@@ -1092,12 +1255,17 @@ proc rocsa::size::corner_figures {spec sizing context} {
     dict set figures icc_ma [expr {1e3 * [dict get $v icc]}]
     set nodes [nodes $v]
     dict set figures mos_vmax_v [mos_vmax $nodes]
-    return [dict create figures $figures nodes $nodes hbts [hbt_voltages $nodes] op $v]
+    set sinks [sink_error $sizing $context $v]
+    dict set figures sink_error_pct [expr {100 * [dict get $sinks error]}]
+    dict set figures sink_systematic_pct [expr {100 * [dict get $sinks systematic]}]
+    dict set figures sink_gm_over_i [dict get $sinks gm_over_i]
+    return [dict create figures $figures nodes $nodes hbts [hbt_voltages $nodes] mos [mos_voltages $nodes] op $v]
 }
 
 proc rocsa::size::budget {spec limits sizing contexts} {
     set corners [dict create]
     set supply [dict create]
+    set raised [dict create]
     set allowance [allowance $spec $sizing]
     foreach context $contexts {
         set name [dict get $context name]
@@ -1108,6 +1276,7 @@ proc rocsa::size::budget {spec limits sizing contexts} {
             set icc [expr {1e3 * [dict get [operating_point $sizing $context] icc]}]
         }
         dict set supply $name [list $icc [expr {$icc * (1 + $allowance)}]]
+        dict set raised $name [mos_vmax [nodes [operating_point $sizing [raised $spec $context]]]]
     }
 
     # the supply row holds the allowance at every case of the supply row's temperatures
@@ -1118,6 +1287,8 @@ proc rocsa::size::budget {spec limits sizing contexts} {
         set bar [expr {$sense eq "min" ? $limit + $margin : $limit - $margin}]
         if {$figure eq "icc_ma"} {
             set values [dict map {name pair} $supply {lindex $pair 1}]
+        } elseif {$figure eq "mos_vmax_raised_v"} {
+            set values $raised
         } else {
             set values [dict map {name result} $corners {dict get $result figures $figure}]
         }
@@ -1127,7 +1298,8 @@ proc rocsa::size::budget {spec limits sizing contexts} {
         lappend verdicts [dict create figure $figure row $row sense $sense limit $limit bar $bar \
             worst $value where $where met $met]
     }
-    return [dict create corners $corners supply $supply verdicts $verdicts allowance $allowance]
+    return [dict create corners $corners supply $supply raised $raised verdicts $verdicts allowance $allowance \
+        supply_high [dict get $spec supply_high]]
 }
 
 # whether a figure clears its limit with the margin
@@ -1282,7 +1454,7 @@ proc rocsa::size::describe {levers} {
 proc rocsa::size::sizing_text {sizing spec_path} {
     set lines [list \
         "# ppa5g and ppa_bias, written by rocsa size $spec_path; rerun it rather than editing this file" \
-        "# lengths and widths in um, counts in unit npn13G2 devices (Nx = 1)" ""]
+        "# lengths and widths in um, counts in unit devices (npn13G2 at Nx = 1, or one MOS of the given size)" ""]
     set groups {
         driver {input_units cascode_units input_dummies cascode_dummies degeneration termination load
                 coupling_cap cascode_base_cap supply_cap}
@@ -1291,6 +1463,7 @@ proc rocsa::size::sizing_text {sizing spec_path} {
         "input bias replica" {replica_units replica_mirror_units replica_base replica_cap replica_zero
                               buffer_sink_units input_bias_cap}
         "cascode base regulator" {cascode_mirror_units cascode_sink_units cascode_drop cascode_bias_cap}
+        "nmos sink mirror" {sink_leg_units sink_drop sink_diode_units nmos}
     }
     foreach {title names} $groups {
         lappend lines "# $title"
@@ -1355,6 +1528,10 @@ proc rocsa::size::budget_text {budget} {
             foreach corner $corners {
                 append line [format " %11.3f" [dict get $budget corners $corner figures icc_ma]]
             }
+        } elseif {$figure eq "mos_vmax_raised_v"} {
+            foreach corner $corners {
+                append line [format " %11.3f" [dict get $budget raised $corner]]
+            }
         } else {
             foreach corner $corners {
                 append line [format " %11.3f" [dict get $budget corners $corner figures $figure]]
@@ -1365,7 +1542,8 @@ proc rocsa::size::budget_text {budget} {
             [expr {[dict get $verdict met] ? "met" : "short at [dict get $verdict where]"}]]
         lappend lines $line
     }
-    foreach figure {s11_db gain_ripple_db vce_peak_in_v vce_peak_cas_v icc_driven_ma peak_current_ma} {
+    foreach figure {s11_db gain_ripple_db vce_peak_in_v vce_peak_cas_v icc_driven_ma peak_current_ma
+                    sink_gm_over_i sink_systematic_pct sink_error_pct} {
         set line [format "%-16s" $figure]
         foreach corner $corners {
             append line [format " %11.3f" [dict get $budget corners $corner figures $figure]]
@@ -1375,6 +1553,10 @@ proc rocsa::size::budget_text {budget} {
     lappend lines "" [format "supply current with %.1f %% mismatch allowance" [expr {100 * [dict get $budget allowance]}]]
     dict for {name pair} [dict get $budget supply] {
         lappend lines [format "  %-20s %7.3f mA, %7.3f mA with the allowance" $name {*}$pair]
+    }
+    lappend lines "" [format "largest lv MOS voltage at %.1f %% of each case's supply" [expr {100 * [dict get $budget supply_high]}]]
+    dict for {name value} [dict get $budget raised] {
+        lappend lines [format "  %-20s %7.3f V" $name $value]
     }
     lappend lines "" "bias nodes (V)"
     set first [lindex $corners 0]
@@ -1389,15 +1571,25 @@ proc rocsa::size::budget_text {budget} {
         lappend lines $line
     }
     lappend lines "" "HBT terminal voltages (V): VBE, VCE, VBC at each corner"
-    foreach group [dict keys [dict get $budget corners $first hbts]] {
+    lappend lines {*}[voltage_rows $budget hbts {vbe vce vbc}]
+    lappend lines "" "lv MOS terminal voltages (V): VGS, VDS, largest pair at each corner"
+    lappend lines {*}[voltage_rows $budget mos {vgs vds vmax}]
+    return [join $lines \n]
+}
+
+# one line per device group, with the named voltages at each corner
+proc rocsa::size::voltage_rows {budget kind keys} {
+    set corners [dict keys [dict get $budget corners]]
+    set lines {}
+    foreach group [dict keys [dict get $budget corners [lindex $corners 0] $kind]] {
         set line [format "  %-14s" $group]
         foreach corner $corners {
-            set voltages [dict get $budget corners $corner hbts $group]
-            append line [format "  %6.3f %6.3f %6.3f" [dict get $voltages vbe] [dict get $voltages vce] [dict get $voltages vbc]]
+            set voltages [dict get $budget corners $corner $kind $group]
+            append line [format "  %6.3f %6.3f %6.3f" {*}[lmap key $keys {dict get $voltages $key}]]
         }
         lappend lines $line
     }
-    return [join $lines \n]
+    return $lines
 }
 
 proc rocsa::size::main {args} {

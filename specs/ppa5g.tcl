@@ -13,10 +13,11 @@ set load 100
 set source 100
 set supply 2.5
 
-# margins kept on the binding rows by the budget
+# margins kept on the binding rows by the budget; OP1dB after extraction lies about 1 dB below
+# the budget's at typical and fast_cold, so its margin is 1.5 dB
 set margins {
     gain_db 1.0
-    op1db_dbm 1.0
+    op1db_dbm 1.5
     oip3_dbm 1.0
     icc_ma 0.2
     vce_peak_v 0.2
@@ -28,6 +29,17 @@ set margins {
 # fraction, for one replica unit, scaled by one over the root of the replica's unit count
 set mismatch_sigma_unit 0.076
 set mismatch_allowance_sigma 3
+
+# nmos sinks: unit width, the lengths tried from the shortest, and the current error allowed to
+# each sink against its diode in every case, the part from the drain voltages plus 3 sigma of
+# mismatch (5 % of the drop across r2 is about 50 mV of vb2)
+set nmos_width 5
+set nmos_lengths {1 1.5 2 3 4 5}
+set sink_ratio_error 0.05
+
+# the drop element of the pmos leg into the nmos diode is sized at this fraction of the supply
+set supply_high 1.05
+set sink_drop_width 0.5
 
 # least collector-emitter voltage of an npn13G2 in forward operation
 set vce_saturation 0.2
@@ -69,9 +81,11 @@ set fixed {
     replica_base {kind rppd w 0.5 l 1.2}
     replica_cap {w 30 l 30 units 4}
     replica_zero {kind rppd w 2 l 1.2}
-    buffer_sink_units 1
+    buffer_sink_units 2
     input_bias_cap {w 30 l 30 units 2}
     cascode_mirror_units 8
-    cascode_sink_units 2
+    cascode_sink_units 4
     cascode_bias_cap {w 10 l 10}
+    sink_leg_units 2
+    sink_diode_units 2
 }

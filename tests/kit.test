@@ -21,6 +21,13 @@ proc close_to {value expected tolerance} {
     return "$value is not within [expr {100 * $tolerance}] % of $expected"
 }
 
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
 # closed forms of the kit's resistor models
 source [file join [file dirname [file normalize [info script]]] kit_model.tcl]
 
@@ -425,5 +432,105 @@ test run-negative {a resistance that is not positive fails} -body {
     }] \n]
     error_of {rocsa::kit::results $output $small 27 run}
 } -result {run: figure 'r_0_1' is -5, not positive}
+
+# lv nmos: diode-connected at each length, and a mirror at each length
+
+set nmos_request [dict create resistors {} caps {} pmos {w 10 l 1 currents {1e-4}} \
+    nmos [dict create w 5 lengths {1 2} currents {2e-5 2.5e-5 3.5e-5 4e-5 8e-5} reference 45e-6 drains {0.4 0.7 1.0 1.3}]]
+set nmos_probe [rocsa::kit::probe [list [case typical typical 27] [case fast_cold_at_80 fast_cold 80]] \
+    $nmos_request [run_name nmos]]
+
+proc nmos_case {name} {
+    return [dict get $::nmos_probe $name]
+}
+
+test nmos-direct {vgs at 30 uA, between the probed 25 and 35 uA, agrees with a direct op within 3 mV, and gm/I with a 1 % step} -body {
+    set figures [direct nmos fast_cold 80 [list \
+        "xa a a 0 0 sg13_lv_nmos w=5u l=2u ng=1" "ia 0 a dc 30u" \
+        "xb b b 0 0 sg13_lv_nmos w=5u l=2u ng=1" "ib 0 b dc 30.3u" \
+        ".control" "set numdgt = 12" "op" "let vgs = v(a)" "print vgs" \
+        "let gmi = log(30.3 / 30) / (v(b) - v(a))" "print gmi" ".endc"] {vgs gmi}]
+    list [within [rocsa::kit::nmos_vgs [nmos_case fast_cold_at_80] 2 30e-6] [dict get $figures vgs] 0.003] \
+        [close_to [rocsa::kit::nmos_gm_over_i [nmos_case fast_cold_at_80] 2 30e-6] [dict get $figures gmi] 0.15]
+} -result {ok ok}
+
+test nmos-mirror-direct {the mirror ratio at 0.85 V, between the probed 0.7 and 1.0 V, agrees with a direct op within 0.3 %} -body {
+    set figures [direct nmos_mirror typical 27 [list \
+        "xa a a 0 0 sg13_lv_nmos w=5u l=2u ng=1" "ia 0 a dc 45u" \
+        "xb b a 0 0 sg13_lv_nmos w=5u l=2u ng=1" "vb b 0 dc 0.85" \
+        ".control" "set numdgt = 12" "op" "let ratio = -i(vb) / 45u" "print ratio" ".endc"] ratio]
+    close_to [rocsa::kit::nmos_ratio [nmos_case typical] 2 0.85] [dict get $figures ratio] 0.003
+} -result ok
+
+test nmos-lengths {the longer device needs more gate voltage and its ratio moves less with vds} -body {
+    set nmos_typical [nmos_case typical]
+    set short [expr {[rocsa::kit::nmos_ratio $nmos_typical 1 1.3] - [rocsa::kit::nmos_ratio $nmos_typical 1 0.7]}]
+    set long [expr {[rocsa::kit::nmos_ratio $nmos_typical 2 1.3] - [rocsa::kit::nmos_ratio $nmos_typical 2 0.7]}]
+    list [expr {[rocsa::kit::nmos_vgs $nmos_typical 2 4e-5] > [rocsa::kit::nmos_vgs $nmos_typical 1 4e-5]}] \
+        [expr {$long < $short}] [expr {$long > 0}]
+} -result {1 1 1}
+
+test nmos-range {a current or vds outside the probed range fails, an unprobed length fails, and the ends pass} -body {
+    set nmos_typical [nmos_case typical]
+    list [error_of {rocsa::kit::nmos_vgs $nmos_typical 2 1.9e-5}] [error_of {rocsa::kit::nmos_gm_over_i $nmos_typical 2 8.1e-5}] \
+        [error_of {rocsa::kit::nmos_ratio $nmos_typical 2 0.39}] [error_of {rocsa::kit::nmos_vgs $nmos_typical 3 4e-5}] \
+        [expr {[rocsa::kit::nmos_vgs $nmos_typical 2 2e-5] > 0}] [expr {[rocsa::kit::nmos_gm_over_i $nmos_typical 2 8e-5] > 0}]
+} -result {{nmos current 1.9e-5 A lies outside the probed 2e-5 to 8e-5 A} {nmos current 8.1e-5 A lies outside the probed 2e-5 to 8e-5 A} {nmos mirror vds 0.39 V lies outside the probed 0.4 to 1.3 V} {no nmos of length 3 um was probed (probed: 1, 2)} 1 1}
+
+test nmos-gm-orders {gm/I between two probed currents is the same whichever order they were listed in, and falls with current} -body {
+    set rising {lengths {2 {vgs {{1e-5 0.40} {2e-5 0.45} {4e-5 0.52}} ratio {}}}}
+    set falling {lengths {2 {vgs {{4e-5 0.52} {2e-5 0.45} {1e-5 0.40}} ratio {}}}}
+    list [format %.4f [rocsa::kit::nmos_gm_over_i [dict create nmos $rising] 2 1.5e-5]] \
+        [format %.4f [rocsa::kit::nmos_gm_over_i [dict create nmos $falling] 2 1.5e-5]] \
+        [format %.4f [rocsa::kit::nmos_gm_over_i [dict create nmos $falling] 2 3e-5]]
+} -result {13.8629 13.8629 9.9021}
+
+test nmos-unasked {a probe without an nmos request has no nmos, and its lookups fail} -body {
+    list [dict exists [probed typical] nmos] [error_of {rocsa::kit::nmos_vgs [probed typical] 2 4e-5}]
+} -result {0 {no nmos was probed}}
+
+test nmos-request {a garbled nmos request fails before any run} -body {
+    lmap nmos {
+        {w 5 lengths {} currents {4e-5} reference 45e-6 drains {0.6}}
+        {w 5 lengths {2 2.0} currents {4e-5} reference 45e-6 drains {0.6}}
+        {w 0 lengths {2} currents {4e-5} reference 45e-6 drains {0.6}}
+        {w 5 lengths {2} currents {4e-5} drains {0.6}}
+        {w 5 lengths {2} currents {4e-5} reference 45e-6 drains {0.6} ng 2}
+        {5}
+    } {probe_error [request_with nmos $nmos]}
+} -result {{kit probe: the nmos request has no lengths} {kit probe: nmos length 2.0 um is asked twice} {kit probe: nmos width in um '0' is not a positive number} {kit probe: the nmos request has no 'reference'} {kit probe: unknown nmos request key 'ng'} {kit probe: the nmos request is not a dict}}
+
+test nmos-falls {a diode whose gate voltage does not rise with its current fails, in either order of the currents} -body {
+    set request [dict create resistors {} caps {} pmos {w 10 l 1 currents {1e-4}} \
+        nmos {w 5 lengths {2} currents {2e-5 4e-5} reference 45e-6 drains {0.6}}]
+    set output [join [lmap name [rocsa::kit::figure_names $request] {
+        switch -- $name {
+            vgs_0_0 {string cat "$name = 0.5"}
+            vgs_0_1 {string cat "$name = 0.49"}
+            default {string cat "$name = 1"}
+        }
+    }] \n]
+    set reversed [dict replace $request nmos {w 5 lengths {2} currents {4e-5 2e-5} reference 45e-6 drains {0.6}}]
+    set output_reversed [join [lmap name [rocsa::kit::figure_names $reversed] {
+        switch -- $name {
+            vgs_0_0 {string cat "$name = 0.49"}
+            vgs_0_1 {string cat "$name = 0.5"}
+            default {string cat "$name = 1"}
+        }
+    }] \n]
+    list [error_of {rocsa::kit::results $output $request 27 run}] [error_of {rocsa::kit::results $output_reversed $reversed 27 run}]
+} -result {{run: the nmos of 2 um: the gate voltage with the current does not rise (0.5 at 2e-5, 0.49 at 4e-5)} {run: the nmos of 2 um: the gate voltage with the current does not rise (0.5 at 2e-5, 0.49 at 4e-5)}}
+
+test nmos-mismatch-file {the kit's nmos mismatch parameters are read, and a file without them or a missing file fails} -body {
+    set folder [scratch mismatch]
+    rocsa::write_text [file join $folder garbled.lib] ".param sg13g2_lv_nmos_delvto_mm = 0.0039\n.param sg13g2_lv_nmos_factuo_mm = fast\n"
+    rocsa::write_text [file join $folder lacking.lib] ".param sg13g2_lv_pmos_delvto_mm = 0.0022\n"
+    list [rocsa::kit::nmos_mismatch] \
+        [error_of {rocsa::kit::nmos_mismatch [file join $folder garbled.lib]}] \
+        [error_of {rocsa::kit::nmos_mismatch [file join $folder lacking.lib]}] \
+        [outcome {rocsa::kit::nmos_mismatch [file join $folder none.lib]}]
+} -result [list {threshold 0.0039 mobility 0.005} \
+    "[file join [file join $scratch_root mismatch] garbled.lib]: sg13g2_lv_nmos_factuo_mm 'fast' is not a positive number" \
+    "[file join [file join $scratch_root mismatch] lacking.lib]: no .param sg13g2_lv_nmos_delvto_mm" fails]
 
 finish

@@ -191,4 +191,53 @@ test schematic-home-unset {with HOME unset the step fails loudly and writes no n
         [llength [glob -nocomplain [file join $tree build netlist *.spice]]]
 } -result {1 {rocsa schematic: HOME is not set, and xschem keeps its state in HOME/.xschem} 0}
 
+# nmos mirrors of the bias cell
+
+# every nmos of a cell whose gate is not the drain of a diode-connected nmos, or whose source or
+# bulk is off gnd; the nets are D G S B
+proc unmirrored {block} {
+    set diodes {}
+    set nmos {}
+    foreach device [dict get $block devices] {
+        if {[dict get $device kind] ne "sg13_lv_nmos"} {
+            continue
+        }
+        lassign [dict get $device nets] d g s b
+        lappend nmos [list [dict get $device name] $d $g $s $b]
+        if {$d eq $g} {
+            lappend diodes $g
+        }
+    }
+    set wrong {}
+    foreach device $nmos {
+        lassign $device name d g s b
+        if {$g ni $diodes || $s ne "gnd" || $b ne "gnd"} {
+            lappend wrong $name
+        }
+    }
+    return [list [llength $nmos] $wrong]
+}
+
+test schematic-bias-nmos {the bias cell holds the sizing's nmos units, and every sink's gate is tied to a diode-connected nmos} -body {
+    set tree [tree_copy bias_nmos]
+    set run [rocsa_in $tree {} schematic]
+    if {[dict get $run status]} {
+        error "rocsa schematic failed: [dict get $run stderr]"
+    }
+    set sizing [rocsa::sizing::load [file join $tree design ppa5g sizing.tcl]]
+    set units [expr {[dict get $sizing sink_diode_units] + [dict get $sizing buffer_sink_units] + [dict get $sizing cascode_sink_units]}]
+    set block [dict get [rocsa::schematic::parse [file join $tree build netlist ppa5g.spice]] ppa_bias]
+    lassign [unmirrored $block] count wrong
+    list [expr {$count == $units}] [expr {$count >= 3}] $wrong
+} -result {1 1 {}}
+
+test schematic-bias-nmos-cases {a sink gate on another net, a source off gnd and a cell with no diode are found} -body {
+    set diode {name Xmn0 kind sg13_lv_nmos nets {ng ng gnd gnd}}
+    set sink {name Xmn1 kind sg13_lv_nmos nets {vb1 ng gnd gnd}}
+    list [unmirrored [dict create devices [list $diode $sink]]] \
+        [unmirrored [dict create devices [list $diode [dict replace $sink nets {vb1 nb gnd gnd}]]]] \
+        [unmirrored [dict create devices [list [dict replace $sink nets {vb1 ng t gnd}] $diode]]] \
+        [unmirrored [dict create devices [list $sink]]]
+} -result {{2 {}} {2 Xmn1} {2 Xmn1} {1 Xmn1}}
+
 finish

@@ -225,16 +225,27 @@ test cascodes-edges {the cascode count is the even count that holds the rest cur
         [rocsa::size::cascodes_for [dict create corners [dict create typical $low slow_hot [dict create op [dict create ic_in $past]]]] $peaks $spec 18]
 } -result {6 8}
 
-test mos-greatest {the largest lv MOS voltage is found on whichever mirror drain stands lowest, in both orders} -body {
-    set nodes {vcc 2.5 xbias.pg 1.8 xbias.ya 1.6 xbias.x 1.6 vb2 1.7}
-    list [format %.3f [rocsa::size::mos_vmax [dict replace $nodes xbias.ya 0.95]]] \
-        [format %.3f [rocsa::size::mos_vmax [dict replace $nodes xbias.x 0.95]]] \
+test mos-greatest {the largest lv MOS voltage is found on whichever pmos drain or nmos drain stands furthest out, in both orders} -body {
+    set nodes {vcc 2.5 gnd 0.0 xbias.pg 1.8 xbias.ya 1.6 xbias.x 1.6 vb2 1.7 xbias.nd 1.4 xbias.ng 0.5 vb1 0.85 xbias.t 0.8}
+    list [format %.3f [rocsa::size::mos_vmax [dict replace $nodes xbias.ya 0.95 xbias.nd 1.0]]] \
+        [format %.3f [rocsa::size::mos_vmax [dict replace $nodes xbias.ya 1.0 xbias.nd 0.95]]] \
+        [format %.3f [rocsa::size::mos_vmax [dict replace $nodes vb1 1.51 xbias.t 1.49]]] \
+        [format %.3f [rocsa::size::mos_vmax [dict replace $nodes vb1 1.49 xbias.t 1.51]]] \
         [format %.3f [rocsa::size::mos_vmax $nodes]]
-} -result {1.550 1.550 0.900}
+} -result {1.550 1.550 1.510 1.510 1.100}
+
+test mos-voltages {each MOS group's VGS and VDS are taken from its source, and the largest pair counts the bulk} -body {
+    set nodes {vcc 2.5 gnd 0.0 xbias.pg 1.8 xbias.ya 1.6 xbias.x 1.6 vb2 1.7 xbias.nd 1.4 xbias.ng 0.5 vb1 0.85 xbias.t 0.8}
+    set voltages [rocsa::size::mos_voltages $nodes]
+    list [lmap key {vgs vds vmax} {format %.2f [dict get $voltages xbias.mp5 $key]}] \
+        [lmap key {vgs vds vmax} {format %.2f [dict get $voltages xbias.mn1 $key]}] \
+        [lsort [dict keys $voltages]]
+} -result {{-0.70 -1.10 1.10} {0.50 0.85 0.85} {xbias.mn0 xbias.mn1 xbias.mn2 xbias.mp1 xbias.mp2 xbias.mp3 xbias.mp4 xbias.mp5}}
 
 test hbt-terminals {VBE, VCE and VBC of a group come from its collector, base and emitter nets with their signs} -body {
     set nodes [dict create vcc 2.5 gnd 0.0 mid_p 0.7 b_p 0.9 qin_p_e1 0.02 c_p 1.6 vb2 1.75]
-    foreach name {xbias.pg xbias.xb xbias.nb xbias.r1 xbias.ya xbias.x xbias.y xbias.vb1r xbias.qr_e1 xbias.hc xbias.t xbias.sc vb1} {
+    foreach name {xbias.pg xbias.xb xbias.nb xbias.r1 xbias.ya xbias.x xbias.y xbias.vb1r xbias.qr_e1 xbias.hc xbias.t xbias.sc vb1
+                  xbias.nd xbias.ne xbias.ng} {
         dict set nodes $name 1.0
     }
     set voltages [rocsa::size::hbt_voltages $nodes]
@@ -295,6 +306,105 @@ test supply-fast-hot {the sizer's supply current with the fast models at 80 C ag
     set predicted [dict get [rocsa::size::operating_point $sized [context fast_cold_at_80]] icc]
     close_to [expr {1e3 * $predicted}] [dict get $simulated icc_ma] 0.01
 } -result ok
+
+# nmos sinks
+
+test sink-sigma {the sink's ratio error is the kit's threshold and mobility mismatch over both gate areas, as the closed form gives it} -body {
+    # 2 um by 5 um units, two in the diode, four in the sink, gm/I 6.5 per V:
+    # hypot(6.5 * 0.0039, 0.005) * sqrt(1 / 40 + 1 / 20) = 0.0070760
+    set sizing [dict create nmos {w 5 l 2} sink_diode_units 2]
+    list [format %.5f [rocsa::size::sink_sigma $sizing 6.5 4]] [format %.5f [rocsa::size::sink_sigma $sizing 6.5 2]]
+} -result {0.00708 0.00817}
+
+test sink-length {the shortest length whose worst sink holds the error is drawn: just inside and just past the error of 4 um, and past every length} -body {
+    set at_four 0.0
+    set sizing [dict replace $sized nmos {w 5 l 4}]
+    foreach context $contexts {
+        set v [rocsa::size::operating_point $sizing $context]
+        set at_four [expr {max($at_four, [dict get [rocsa::size::sink_error $sizing $context $v] error])}]
+    }
+    list [rocsa::size::nmos_length [dict replace $spec sink_ratio_error [expr {$at_four * 1.001}]] $sized $contexts] \
+        [rocsa::size::nmos_length [dict replace $spec sink_ratio_error [expr {$at_four * 0.999}]] $sized $contexts] \
+        [string match "no nmos length*" [error_of {rocsa::size::nmos_length [dict replace $spec sink_ratio_error 0.001] $sized $contexts}]]
+} -result {4 5 1}
+
+test sink-error-parts {the sink error is the drain-voltage part from the probe plus the mismatch part, the worse sink taken} -body {
+    set context [context fast_cold]
+    set v [rocsa::size::operating_point $sized $context]
+    set error [rocsa::size::sink_error $sized $context $v]
+    set probe [dict get $context probe]
+    set diode [rocsa::kit::nmos_ratio $probe 4 [dict get $v ng]]
+    set parts {}
+    foreach units {2 4} drain {vb1 t} {
+        lappend parts [expr {abs([rocsa::kit::nmos_ratio $probe 4 [dict get $v $drain]] / $diode - 1)
+            + 3 * [rocsa::size::sink_sigma $sized [dict get $error gm_over_i] $units]}]
+    }
+    list [within [dict get $error error] [tcl::mathfunc::max {*}$parts] 1e-12] \
+        [expr {[dict get $error systematic] > 0}] [expr {[dict get $error random] > 0}]
+} -result {ok 1 1}
+
+test sink-error-orders {the worse sink is taken whichever of the two carries more units} -body {
+    set context [context fast_cold]
+    set result {}
+    foreach units {{2 4} {4 2}} {
+        lassign $units buffer cascode
+        set sizing [dict replace $sized buffer_sink_units $buffer cascode_sink_units $cascode]
+        set v [rocsa::size::operating_point $sizing $context]
+        set error [rocsa::size::sink_error $sizing $context $v]
+        set probe [dict get $context probe]
+        set diode [rocsa::kit::nmos_ratio $probe 4 [dict get $v ng]]
+        set parts [lmap units [list $buffer $cascode] drain {vb1 t} {
+            expr {abs([rocsa::kit::nmos_ratio $probe 4 [dict get $v $drain]] / $diode - 1)
+                + 3 * [rocsa::size::sink_sigma $sizing [dict get $error gm_over_i] $units]}
+        }]
+        lappend result [within [dict get $error error] [tcl::mathfunc::max {*}$parts] 1e-12]
+    }
+    set result
+} -result {ok ok}
+
+test sink-drop-orders {the leg's worst case is the same whichever order the cases come in} -body {
+    set forward [rocsa::size::leg_stress $spec $sized $contexts]
+    set backward [rocsa::size::leg_stress $spec $sized [lreverse $contexts]]
+    list [lindex $forward 1] [expr {abs([lindex $forward 0] - [lindex $backward 0]) < 1e-12}] [lindex $backward 1]
+} -result {fast_cold_at_80 1 fast_cold_at_80}
+
+test sink-drop-shortest {when the diode alone leaves mp5 inside the bar, the shortest resistor is drawn} -body {
+    lassign [rocsa::size::leg_stress $spec $sized $contexts] vsd where
+    list [dict get $sized sink_drop] [expr {$vsd < 1.29}]
+} -result {{kind rppd w 0.5 l 0.5} 1}
+
+test sink-drop-solved {with a wider margin the drop is solved to put mp5 10 mV inside the bar at the raised supply} -body {
+    set margins [dict replace [dict get $spec margins] mos_vmax_v 0.4]
+    set tight [dict replace $spec margins $margins]
+    set drop [rocsa::size::sink_drop $tight $limits $sized $contexts]
+    lassign [rocsa::size::leg_stress $tight [dict replace $sized sink_drop $drop] $contexts] vsd where
+    list [within $vsd 1.09 0.003] [expr {[dict get $drop l] > 0.5}]
+} -result {ok 1}
+
+test finding-22 {with a 2 um nmos and the shortest resistor, mp5 stands past the bar at the raised supply with the fast models at 80 C} -body {
+    set sizing [dict replace $sized nmos {w 5 l 2}]
+    lassign [rocsa::size::leg_stress $spec $sizing $contexts] vsd where
+    list [expr {$vsd > 1.30}] $where
+} -result {1 fast_cold_at_80}
+
+test sink-raised-ngspice {mp5's drain at 2.625 V with the fast models at 80 C agrees with ngspice within 20 mV} -body {
+    set corner [dict replace [rocsa::limits::corner $limits fast_cold] temp 80 vdd 2.625]
+    set simulated [rocsa::verify::operating_point [rocsa::path build netlist ppa5g.spice] $corner \
+        {xbias.nd xbias.ng vb2} {} [run_name sink_raised]]
+    set predicted [rocsa::size::operating_point $sized [rocsa::size::raised $spec [context fast_cold_at_80]]]
+    list [within [dict get $predicted nd] [dict get $simulated node:xbias.nd] 0.020] \
+        [within [dict get $predicted ng] [dict get $simulated node:xbias.ng] 0.020] \
+        [within [dict get $predicted vb2] [dict get $simulated node:vb2] 0.020]
+} -result {ok ok ok}
+
+test spec-sinks {nmos lengths that fall or repeat, a raised supply below 1 and an empty length list fail} -body {
+    list \
+        [outcome {rocsa::size::load_spec [spec_with {^set nmos_lengths .*$} {set nmos_lengths {2 1}}]}] \
+        [outcome {rocsa::size::load_spec [spec_with {^set nmos_lengths .*$} {set nmos_lengths {1 1}}]}] \
+        [outcome {rocsa::size::load_spec [spec_with {^set nmos_lengths .*$} {set nmos_lengths {}}]}] \
+        [outcome {rocsa::size::load_spec [spec_with {^set supply_high .*$} {set supply_high 0.95}]}] \
+        [outcome {rocsa::size::load_spec [spec_with {^set sink_ratio_error .*$} {set sink_ratio_error 0}]}]
+} -result {fails fails fails fails fails}
 
 # output
 

@@ -207,7 +207,7 @@ N 980 690 980 710 {lab=r1}
 C {devices/lab_pin.sym} 980 710 0 1 {name=l87 sig_type=std_logic lab=r1}
 N 980 660 1000 660 {lab=gnd}
 C {devices/lab_pin.sym} 1000 660 0 1 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1280 660 0 0 {name=r1 model=rsil spiceprefix=X b=0 w=0.5u l=173.33u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 1280 660 0 0 {name=r1 model=rsil spiceprefix=X b=0 w=0.5u l=174.37u m=1 body=gnd}
 N 1280 630 1280 610 {lab=r1}
 C {devices/lab_pin.sym} 1280 610 0 1 {name=l89 sig_type=std_logic lab=r1}
 N 1280 690 1280 710 {lab=gnd}
@@ -244,378 +244,455 @@ N 640 850 640 830 {lab=vcc}
 C {devices/lab_pin.sym} 640 830 0 1 {name=l103 sig_type=std_logic lab=vcc}
 N 640 910 640 930 {lab=nb}
 C {devices/lab_pin.sym} 640 930 0 1 {name=l104 sig_type=std_logic lab=nb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 880 0 0 {name=mp3_1 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 980 910 980 930 {lab=x}
-C {devices/lab_pin.sym} 980 930 0 1 {name=l105 sig_type=std_logic lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 880 0 0 {name=mp5_1 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 980 910 980 930 {lab=nd}
+C {devices/lab_pin.sym} 980 930 0 1 {name=l105 sig_type=std_logic lab=nd}
 N 940 880 920 880 {lab=pg}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l106 sig_type=std_logic lab=pg}
 N 980 850 980 830 {lab=vcc}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l107 sig_type=std_logic lab=vcc}
 N 980 880 1000 880 {lab=vcc}
 C {devices/lab_pin.sym} 1000 880 0 1 {name=l108 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=mp3_2 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 1300 910 1300 930 {lab=x}
-C {devices/lab_pin.sym} 1300 930 0 1 {name=l109 sig_type=std_logic lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=mp5_2 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 1300 910 1300 930 {lab=nd}
+C {devices/lab_pin.sym} 1300 930 0 1 {name=l109 sig_type=std_logic lab=nd}
 N 1260 880 1240 880 {lab=pg}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l110 sig_type=std_logic lab=pg}
 N 1300 850 1300 830 {lab=vcc}
 C {devices/lab_pin.sym} 1300 830 0 1 {name=l111 sig_type=std_logic lab=vcc}
 N 1300 880 1320 880 {lab=vcc}
 C {devices/lab_pin.sym} 1320 880 0 1 {name=l112 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=mp3_3 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 1620 910 1620 930 {lab=x}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=l113 sig_type=std_logic lab=x}
-N 1580 880 1560 880 {lab=pg}
-C {devices/lab_pin.sym} 1560 880 0 0 {name=l114 sig_type=std_logic lab=pg}
-N 1620 850 1620 830 {lab=vcc}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l115 sig_type=std_logic lab=vcc}
-N 1620 880 1640 880 {lab=vcc}
-C {devices/lab_pin.sym} 1640 880 0 1 {name=l116 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=mp3_4 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 20 1130 20 1150 {lab=x}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l117 sig_type=std_logic lab=x}
-N -20 1100 -40 1100 {lab=pg}
-C {devices/lab_pin.sym} -40 1100 0 0 {name=l118 sig_type=std_logic lab=pg}
-N 20 1070 20 1050 {lab=vcc}
-C {devices/lab_pin.sym} 20 1050 0 1 {name=l119 sig_type=std_logic lab=vcc}
-N 20 1100 40 1100 {lab=vcc}
-C {devices/lab_pin.sym} 40 1100 0 1 {name=l120 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1100 0 0 {name=mp3_5 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 340 1130 340 1150 {lab=x}
-C {devices/lab_pin.sym} 340 1150 0 1 {name=l121 sig_type=std_logic lab=x}
-N 300 1100 280 1100 {lab=pg}
-C {devices/lab_pin.sym} 280 1100 0 0 {name=l122 sig_type=std_logic lab=pg}
-N 340 1070 340 1050 {lab=vcc}
-C {devices/lab_pin.sym} 340 1050 0 1 {name=l123 sig_type=std_logic lab=vcc}
-N 340 1100 360 1100 {lab=vcc}
-C {devices/lab_pin.sym} 360 1100 0 1 {name=l124 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1100 0 0 {name=mp3_6 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 660 1130 660 1150 {lab=x}
-C {devices/lab_pin.sym} 660 1150 0 1 {name=l125 sig_type=std_logic lab=x}
-N 620 1100 600 1100 {lab=pg}
-C {devices/lab_pin.sym} 600 1100 0 0 {name=l126 sig_type=std_logic lab=pg}
-N 660 1070 660 1050 {lab=vcc}
-C {devices/lab_pin.sym} 660 1050 0 1 {name=l127 sig_type=std_logic lab=vcc}
-N 660 1100 680 1100 {lab=vcc}
-C {devices/lab_pin.sym} 680 1100 0 1 {name=l128 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=mp3_7 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {sg13g2_pr/npn13G2.sym} 1600 880 0 0 {name=qd3 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 850 1620 830 {lab=nd}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l113 sig_type=std_logic lab=nd}
+N 1580 880 1560 880 {lab=nd}
+C {devices/lab_pin.sym} 1560 880 0 0 {name=l114 sig_type=std_logic lab=nd}
+N 1620 910 1620 930 {lab=ne}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l115 sig_type=std_logic lab=ne}
+N 1620 880 1640 880 {lab=gnd}
+C {devices/lab_pin.sym} 1640 880 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=rnd model=rppd spiceprefix=X b=0 w=0.5u l=0.5u m=1 body=gnd}
+N 0 1070 0 1050 {lab=ne}
+C {devices/lab_pin.sym} 0 1050 0 1 {name=l117 sig_type=std_logic lab=ne}
+N 0 1130 0 1150 {lab=ng}
+C {devices/lab_pin.sym} 0 1150 0 1 {name=l118 sig_type=std_logic lab=ng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=mn0_1 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 340 1070 340 1050 {lab=ng}
+C {devices/lab_pin.sym} 340 1050 0 1 {name=l119 sig_type=std_logic lab=ng}
+N 300 1100 280 1100 {lab=ng}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l120 sig_type=std_logic lab=ng}
+N 340 1130 340 1150 {lab=gnd}
+C {devices/lab_pin.sym} 340 1150 0 1 {name=l121 sig_type=std_logic lab=gnd}
+N 340 1100 360 1100 {lab=gnd}
+C {devices/lab_pin.sym} 360 1100 0 1 {name=l122 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=mn0_2 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 660 1070 660 1050 {lab=ng}
+C {devices/lab_pin.sym} 660 1050 0 1 {name=l123 sig_type=std_logic lab=ng}
+N 620 1100 600 1100 {lab=ng}
+C {devices/lab_pin.sym} 600 1100 0 0 {name=l124 sig_type=std_logic lab=ng}
+N 660 1130 660 1150 {lab=gnd}
+C {devices/lab_pin.sym} 660 1150 0 1 {name=l125 sig_type=std_logic lab=gnd}
+N 660 1100 680 1100 {lab=gnd}
+C {devices/lab_pin.sym} 680 1100 0 1 {name=l126 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=mp3_1 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 980 1130 980 1150 {lab=x}
-C {devices/lab_pin.sym} 980 1150 0 1 {name=l129 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 980 1150 0 1 {name=l127 sig_type=std_logic lab=x}
 N 940 1100 920 1100 {lab=pg}
-C {devices/lab_pin.sym} 920 1100 0 0 {name=l130 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l128 sig_type=std_logic lab=pg}
 N 980 1070 980 1050 {lab=vcc}
-C {devices/lab_pin.sym} 980 1050 0 1 {name=l131 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 980 1050 0 1 {name=l129 sig_type=std_logic lab=vcc}
 N 980 1100 1000 1100 {lab=vcc}
-C {devices/lab_pin.sym} 1000 1100 0 1 {name=l132 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1100 0 0 {name=mp3_8 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 1000 1100 0 1 {name=l130 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1100 0 0 {name=mp3_2 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 1300 1130 1300 1150 {lab=x}
-C {devices/lab_pin.sym} 1300 1150 0 1 {name=l133 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1300 1150 0 1 {name=l131 sig_type=std_logic lab=x}
 N 1260 1100 1240 1100 {lab=pg}
-C {devices/lab_pin.sym} 1240 1100 0 0 {name=l134 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l132 sig_type=std_logic lab=pg}
 N 1300 1070 1300 1050 {lab=vcc}
-C {devices/lab_pin.sym} 1300 1050 0 1 {name=l135 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1300 1050 0 1 {name=l133 sig_type=std_logic lab=vcc}
 N 1300 1100 1320 1100 {lab=vcc}
-C {devices/lab_pin.sym} 1320 1100 0 1 {name=l136 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=mp3_9 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 1320 1100 0 1 {name=l134 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=mp3_3 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 1620 1130 1620 1150 {lab=x}
-C {devices/lab_pin.sym} 1620 1150 0 1 {name=l137 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1620 1150 0 1 {name=l135 sig_type=std_logic lab=x}
 N 1580 1100 1560 1100 {lab=pg}
-C {devices/lab_pin.sym} 1560 1100 0 0 {name=l138 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1560 1100 0 0 {name=l136 sig_type=std_logic lab=pg}
 N 1620 1070 1620 1050 {lab=vcc}
-C {devices/lab_pin.sym} 1620 1050 0 1 {name=l139 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1620 1050 0 1 {name=l137 sig_type=std_logic lab=vcc}
 N 1620 1100 1640 1100 {lab=vcc}
-C {devices/lab_pin.sym} 1640 1100 0 1 {name=l140 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=mp3_10 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 1640 1100 0 1 {name=l138 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=mp3_4 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 20 1350 20 1370 {lab=x}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l141 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l139 sig_type=std_logic lab=x}
 N -20 1320 -40 1320 {lab=pg}
-C {devices/lab_pin.sym} -40 1320 0 0 {name=l142 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} -40 1320 0 0 {name=l140 sig_type=std_logic lab=pg}
 N 20 1290 20 1270 {lab=vcc}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l143 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l141 sig_type=std_logic lab=vcc}
 N 20 1320 40 1320 {lab=vcc}
-C {devices/lab_pin.sym} 40 1320 0 1 {name=l144 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1320 0 0 {name=mp3_11 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 40 1320 0 1 {name=l142 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1320 0 0 {name=mp3_5 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 340 1350 340 1370 {lab=x}
-C {devices/lab_pin.sym} 340 1370 0 1 {name=l145 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 340 1370 0 1 {name=l143 sig_type=std_logic lab=x}
 N 300 1320 280 1320 {lab=pg}
-C {devices/lab_pin.sym} 280 1320 0 0 {name=l146 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 280 1320 0 0 {name=l144 sig_type=std_logic lab=pg}
 N 340 1290 340 1270 {lab=vcc}
-C {devices/lab_pin.sym} 340 1270 0 1 {name=l147 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 340 1270 0 1 {name=l145 sig_type=std_logic lab=vcc}
 N 340 1320 360 1320 {lab=vcc}
-C {devices/lab_pin.sym} 360 1320 0 1 {name=l148 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=mp3_12 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 360 1320 0 1 {name=l146 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=mp3_6 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 660 1350 660 1370 {lab=x}
-C {devices/lab_pin.sym} 660 1370 0 1 {name=l149 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 660 1370 0 1 {name=l147 sig_type=std_logic lab=x}
 N 620 1320 600 1320 {lab=pg}
-C {devices/lab_pin.sym} 600 1320 0 0 {name=l150 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 600 1320 0 0 {name=l148 sig_type=std_logic lab=pg}
 N 660 1290 660 1270 {lab=vcc}
-C {devices/lab_pin.sym} 660 1270 0 1 {name=l151 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 660 1270 0 1 {name=l149 sig_type=std_logic lab=vcc}
 N 660 1320 680 1320 {lab=vcc}
-C {devices/lab_pin.sym} 680 1320 0 1 {name=l152 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1320 0 0 {name=mp3_13 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 680 1320 0 1 {name=l150 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1320 0 0 {name=mp3_7 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 980 1350 980 1370 {lab=x}
-C {devices/lab_pin.sym} 980 1370 0 1 {name=l153 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 980 1370 0 1 {name=l151 sig_type=std_logic lab=x}
 N 940 1320 920 1320 {lab=pg}
-C {devices/lab_pin.sym} 920 1320 0 0 {name=l154 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 920 1320 0 0 {name=l152 sig_type=std_logic lab=pg}
 N 980 1290 980 1270 {lab=vcc}
-C {devices/lab_pin.sym} 980 1270 0 1 {name=l155 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 980 1270 0 1 {name=l153 sig_type=std_logic lab=vcc}
 N 980 1320 1000 1320 {lab=vcc}
-C {devices/lab_pin.sym} 1000 1320 0 1 {name=l156 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1320 0 0 {name=mp3_14 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 1000 1320 0 1 {name=l154 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1320 0 0 {name=mp3_8 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 1300 1350 1300 1370 {lab=x}
-C {devices/lab_pin.sym} 1300 1370 0 1 {name=l157 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1300 1370 0 1 {name=l155 sig_type=std_logic lab=x}
 N 1260 1320 1240 1320 {lab=pg}
-C {devices/lab_pin.sym} 1240 1320 0 0 {name=l158 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1240 1320 0 0 {name=l156 sig_type=std_logic lab=pg}
 N 1300 1290 1300 1270 {lab=vcc}
-C {devices/lab_pin.sym} 1300 1270 0 1 {name=l159 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1300 1270 0 1 {name=l157 sig_type=std_logic lab=vcc}
 N 1300 1320 1320 1320 {lab=vcc}
-C {devices/lab_pin.sym} 1320 1320 0 1 {name=l160 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1320 0 0 {name=mp3_15 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 1320 1320 0 1 {name=l158 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1320 0 0 {name=mp3_9 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 1620 1350 1620 1370 {lab=x}
-C {devices/lab_pin.sym} 1620 1370 0 1 {name=l161 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1620 1370 0 1 {name=l159 sig_type=std_logic lab=x}
 N 1580 1320 1560 1320 {lab=pg}
-C {devices/lab_pin.sym} 1560 1320 0 0 {name=l162 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1560 1320 0 0 {name=l160 sig_type=std_logic lab=pg}
 N 1620 1290 1620 1270 {lab=vcc}
-C {devices/lab_pin.sym} 1620 1270 0 1 {name=l163 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1620 1270 0 1 {name=l161 sig_type=std_logic lab=vcc}
 N 1620 1320 1640 1320 {lab=vcc}
-C {devices/lab_pin.sym} 1640 1320 0 1 {name=l164 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=mp3_16 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+C {devices/lab_pin.sym} 1640 1320 0 1 {name=l162 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=mp3_10 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 20 1570 20 1590 {lab=x}
-C {devices/lab_pin.sym} 20 1590 0 1 {name=l165 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l163 sig_type=std_logic lab=x}
 N -20 1540 -40 1540 {lab=pg}
-C {devices/lab_pin.sym} -40 1540 0 0 {name=l166 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} -40 1540 0 0 {name=l164 sig_type=std_logic lab=pg}
 N 20 1510 20 1490 {lab=vcc}
-C {devices/lab_pin.sym} 20 1490 0 1 {name=l167 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 20 1490 0 1 {name=l165 sig_type=std_logic lab=vcc}
 N 20 1540 40 1540 {lab=vcc}
-C {devices/lab_pin.sym} 40 1540 0 1 {name=l168 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 320 1540 0 0 {name=qrc_1 model=npn13G2 spiceprefix=X Nx=1}
-N 340 1510 340 1490 {lab=x}
-C {devices/lab_pin.sym} 340 1490 0 1 {name=l169 sig_type=std_logic lab=x}
-N 300 1540 280 1540 {lab=vb2}
-C {devices/lab_pin.sym} 280 1540 0 0 {name=l170 sig_type=std_logic lab=vb2}
-N 340 1570 340 1590 {lab=y}
-C {devices/lab_pin.sym} 340 1590 0 1 {name=l171 sig_type=std_logic lab=y}
-N 340 1540 360 1540 {lab=gnd}
-C {devices/lab_pin.sym} 360 1540 0 1 {name=l172 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 640 1540 0 0 {name=qrc_2 model=npn13G2 spiceprefix=X Nx=1}
-N 660 1510 660 1490 {lab=x}
-C {devices/lab_pin.sym} 660 1490 0 1 {name=l173 sig_type=std_logic lab=x}
-N 620 1540 600 1540 {lab=vb2}
-C {devices/lab_pin.sym} 600 1540 0 0 {name=l174 sig_type=std_logic lab=vb2}
-N 660 1570 660 1590 {lab=y}
-C {devices/lab_pin.sym} 660 1590 0 1 {name=l175 sig_type=std_logic lab=y}
-N 660 1540 680 1540 {lab=gnd}
-C {devices/lab_pin.sym} 680 1540 0 1 {name=l176 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 960 1540 0 0 {name=qr_1 model=npn13G2 spiceprefix=X Nx=1}
-N 980 1510 980 1490 {lab=y}
-C {devices/lab_pin.sym} 980 1490 0 1 {name=l177 sig_type=std_logic lab=y}
-N 940 1540 920 1540 {lab=vb1r}
-C {devices/lab_pin.sym} 920 1540 0 0 {name=l178 sig_type=std_logic lab=vb1r}
-N 980 1570 980 1590 {lab=qr_e1}
-C {devices/lab_pin.sym} 980 1590 0 1 {name=l179 sig_type=std_logic lab=qr_e1}
-N 980 1540 1000 1540 {lab=gnd}
-C {devices/lab_pin.sym} 1000 1540 0 1 {name=l180 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1280 1540 0 0 {name=rrdeg_1 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
-N 1280 1510 1280 1490 {lab=qr_e1}
-C {devices/lab_pin.sym} 1280 1490 0 1 {name=l181 sig_type=std_logic lab=qr_e1}
-N 1280 1570 1280 1590 {lab=gnd}
-C {devices/lab_pin.sym} 1280 1590 0 1 {name=l182 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1600 1540 0 0 {name=qr_2 model=npn13G2 spiceprefix=X Nx=1}
-N 1620 1510 1620 1490 {lab=y}
-C {devices/lab_pin.sym} 1620 1490 0 1 {name=l183 sig_type=std_logic lab=y}
-N 1580 1540 1560 1540 {lab=vb1r}
-C {devices/lab_pin.sym} 1560 1540 0 0 {name=l184 sig_type=std_logic lab=vb1r}
-N 1620 1570 1620 1590 {lab=qr_e2}
-C {devices/lab_pin.sym} 1620 1590 0 1 {name=l185 sig_type=std_logic lab=qr_e2}
-N 1620 1540 1640 1540 {lab=gnd}
-C {devices/lab_pin.sym} 1640 1540 0 1 {name=l186 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 0 1760 0 0 {name=rrdeg_2 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
-N 0 1730 0 1710 {lab=qr_e2}
-C {devices/lab_pin.sym} 0 1710 0 1 {name=l187 sig_type=std_logic lab=qr_e2}
-N 0 1790 0 1810 {lab=gnd}
-C {devices/lab_pin.sym} 0 1810 0 1 {name=l188 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 320 1760 0 0 {name=rrb model=rppd spiceprefix=X b=0 w=0.5u l=1.2u m=1 body=gnd}
-N 320 1730 320 1710 {lab=vb1}
-C {devices/lab_pin.sym} 320 1710 0 1 {name=l189 sig_type=std_logic lab=vb1}
-N 320 1790 320 1810 {lab=vb1r}
-C {devices/lab_pin.sym} 320 1810 0 1 {name=l190 sig_type=std_logic lab=vb1r}
-C {sg13g2_pr/cap_cmim.sym} 640 1760 0 0 {name=crep_1 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 640 1730 640 1710 {lab=x}
-C {devices/lab_pin.sym} 640 1710 0 1 {name=l191 sig_type=std_logic lab=x}
-N 640 1790 640 1810 {lab=xz}
-C {devices/lab_pin.sym} 640 1810 0 1 {name=l192 sig_type=std_logic lab=xz}
-C {sg13g2_pr/cap_cmim.sym} 960 1760 0 0 {name=crep_2 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 960 1730 960 1710 {lab=x}
-C {devices/lab_pin.sym} 960 1710 0 1 {name=l193 sig_type=std_logic lab=x}
-N 960 1790 960 1810 {lab=xz}
-C {devices/lab_pin.sym} 960 1810 0 1 {name=l194 sig_type=std_logic lab=xz}
-C {sg13g2_pr/cap_cmim.sym} 1280 1760 0 0 {name=crep_3 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 1280 1730 1280 1710 {lab=x}
-C {devices/lab_pin.sym} 1280 1710 0 1 {name=l195 sig_type=std_logic lab=x}
-N 1280 1790 1280 1810 {lab=xz}
-C {devices/lab_pin.sym} 1280 1810 0 1 {name=l196 sig_type=std_logic lab=xz}
-C {sg13g2_pr/cap_cmim.sym} 1600 1760 0 0 {name=crep_4 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 1600 1730 1600 1710 {lab=x}
-C {devices/lab_pin.sym} 1600 1710 0 1 {name=l197 sig_type=std_logic lab=x}
-N 1600 1790 1600 1810 {lab=xz}
-C {devices/lab_pin.sym} 1600 1810 0 1 {name=l198 sig_type=std_logic lab=xz}
-C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=rz model=rppd spiceprefix=X b=0 w=2u l=1.2u m=1 body=gnd}
-N 0 1950 0 1930 {lab=xz}
-C {devices/lab_pin.sym} 0 1930 0 1 {name=l199 sig_type=std_logic lab=xz}
+C {devices/lab_pin.sym} 40 1540 0 1 {name=l166 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1540 0 0 {name=mp3_11 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 340 1570 340 1590 {lab=x}
+C {devices/lab_pin.sym} 340 1590 0 1 {name=l167 sig_type=std_logic lab=x}
+N 300 1540 280 1540 {lab=pg}
+C {devices/lab_pin.sym} 280 1540 0 0 {name=l168 sig_type=std_logic lab=pg}
+N 340 1510 340 1490 {lab=vcc}
+C {devices/lab_pin.sym} 340 1490 0 1 {name=l169 sig_type=std_logic lab=vcc}
+N 340 1540 360 1540 {lab=vcc}
+C {devices/lab_pin.sym} 360 1540 0 1 {name=l170 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1540 0 0 {name=mp3_12 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 660 1570 660 1590 {lab=x}
+C {devices/lab_pin.sym} 660 1590 0 1 {name=l171 sig_type=std_logic lab=x}
+N 620 1540 600 1540 {lab=pg}
+C {devices/lab_pin.sym} 600 1540 0 0 {name=l172 sig_type=std_logic lab=pg}
+N 660 1510 660 1490 {lab=vcc}
+C {devices/lab_pin.sym} 660 1490 0 1 {name=l173 sig_type=std_logic lab=vcc}
+N 660 1540 680 1540 {lab=vcc}
+C {devices/lab_pin.sym} 680 1540 0 1 {name=l174 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1540 0 0 {name=mp3_13 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 980 1570 980 1590 {lab=x}
+C {devices/lab_pin.sym} 980 1590 0 1 {name=l175 sig_type=std_logic lab=x}
+N 940 1540 920 1540 {lab=pg}
+C {devices/lab_pin.sym} 920 1540 0 0 {name=l176 sig_type=std_logic lab=pg}
+N 980 1510 980 1490 {lab=vcc}
+C {devices/lab_pin.sym} 980 1490 0 1 {name=l177 sig_type=std_logic lab=vcc}
+N 980 1540 1000 1540 {lab=vcc}
+C {devices/lab_pin.sym} 1000 1540 0 1 {name=l178 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1540 0 0 {name=mp3_14 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 1300 1570 1300 1590 {lab=x}
+C {devices/lab_pin.sym} 1300 1590 0 1 {name=l179 sig_type=std_logic lab=x}
+N 1260 1540 1240 1540 {lab=pg}
+C {devices/lab_pin.sym} 1240 1540 0 0 {name=l180 sig_type=std_logic lab=pg}
+N 1300 1510 1300 1490 {lab=vcc}
+C {devices/lab_pin.sym} 1300 1490 0 1 {name=l181 sig_type=std_logic lab=vcc}
+N 1300 1540 1320 1540 {lab=vcc}
+C {devices/lab_pin.sym} 1320 1540 0 1 {name=l182 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1540 0 0 {name=mp3_15 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 1620 1570 1620 1590 {lab=x}
+C {devices/lab_pin.sym} 1620 1590 0 1 {name=l183 sig_type=std_logic lab=x}
+N 1580 1540 1560 1540 {lab=pg}
+C {devices/lab_pin.sym} 1560 1540 0 0 {name=l184 sig_type=std_logic lab=pg}
+N 1620 1510 1620 1490 {lab=vcc}
+C {devices/lab_pin.sym} 1620 1490 0 1 {name=l185 sig_type=std_logic lab=vcc}
+N 1620 1540 1640 1540 {lab=vcc}
+C {devices/lab_pin.sym} 1640 1540 0 1 {name=l186 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=mp3_16 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 20 1790 20 1810 {lab=x}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l187 sig_type=std_logic lab=x}
+N -20 1760 -40 1760 {lab=pg}
+C {devices/lab_pin.sym} -40 1760 0 0 {name=l188 sig_type=std_logic lab=pg}
+N 20 1730 20 1710 {lab=vcc}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l189 sig_type=std_logic lab=vcc}
+N 20 1760 40 1760 {lab=vcc}
+C {devices/lab_pin.sym} 40 1760 0 1 {name=l190 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 320 1760 0 0 {name=qrc_1 model=npn13G2 spiceprefix=X Nx=1}
+N 340 1730 340 1710 {lab=x}
+C {devices/lab_pin.sym} 340 1710 0 1 {name=l191 sig_type=std_logic lab=x}
+N 300 1760 280 1760 {lab=vb2}
+C {devices/lab_pin.sym} 280 1760 0 0 {name=l192 sig_type=std_logic lab=vb2}
+N 340 1790 340 1810 {lab=y}
+C {devices/lab_pin.sym} 340 1810 0 1 {name=l193 sig_type=std_logic lab=y}
+N 340 1760 360 1760 {lab=gnd}
+C {devices/lab_pin.sym} 360 1760 0 1 {name=l194 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 1760 0 0 {name=qrc_2 model=npn13G2 spiceprefix=X Nx=1}
+N 660 1730 660 1710 {lab=x}
+C {devices/lab_pin.sym} 660 1710 0 1 {name=l195 sig_type=std_logic lab=x}
+N 620 1760 600 1760 {lab=vb2}
+C {devices/lab_pin.sym} 600 1760 0 0 {name=l196 sig_type=std_logic lab=vb2}
+N 660 1790 660 1810 {lab=y}
+C {devices/lab_pin.sym} 660 1810 0 1 {name=l197 sig_type=std_logic lab=y}
+N 660 1760 680 1760 {lab=gnd}
+C {devices/lab_pin.sym} 680 1760 0 1 {name=l198 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 1760 0 0 {name=qr_1 model=npn13G2 spiceprefix=X Nx=1}
+N 980 1730 980 1710 {lab=y}
+C {devices/lab_pin.sym} 980 1710 0 1 {name=l199 sig_type=std_logic lab=y}
+N 940 1760 920 1760 {lab=vb1r}
+C {devices/lab_pin.sym} 920 1760 0 0 {name=l200 sig_type=std_logic lab=vb1r}
+N 980 1790 980 1810 {lab=qr_e1}
+C {devices/lab_pin.sym} 980 1810 0 1 {name=l201 sig_type=std_logic lab=qr_e1}
+N 980 1760 1000 1760 {lab=gnd}
+C {devices/lab_pin.sym} 1000 1760 0 1 {name=l202 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 1280 1760 0 0 {name=rrdeg_1 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
+N 1280 1730 1280 1710 {lab=qr_e1}
+C {devices/lab_pin.sym} 1280 1710 0 1 {name=l203 sig_type=std_logic lab=qr_e1}
+N 1280 1790 1280 1810 {lab=gnd}
+C {devices/lab_pin.sym} 1280 1810 0 1 {name=l204 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 1760 0 0 {name=qr_2 model=npn13G2 spiceprefix=X Nx=1}
+N 1620 1730 1620 1710 {lab=y}
+C {devices/lab_pin.sym} 1620 1710 0 1 {name=l205 sig_type=std_logic lab=y}
+N 1580 1760 1560 1760 {lab=vb1r}
+C {devices/lab_pin.sym} 1560 1760 0 0 {name=l206 sig_type=std_logic lab=vb1r}
+N 1620 1790 1620 1810 {lab=qr_e2}
+C {devices/lab_pin.sym} 1620 1810 0 1 {name=l207 sig_type=std_logic lab=qr_e2}
+N 1620 1760 1640 1760 {lab=gnd}
+C {devices/lab_pin.sym} 1640 1760 0 1 {name=l208 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 0 1980 0 0 {name=rrdeg_2 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
+N 0 1950 0 1930 {lab=qr_e2}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=l209 sig_type=std_logic lab=qr_e2}
 N 0 2010 0 2030 {lab=gnd}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l200 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 320 1980 0 0 {name=qdh model=npn13G2 spiceprefix=X Nx=1}
-N 340 1950 340 1930 {lab=vcc}
-C {devices/lab_pin.sym} 340 1930 0 1 {name=l201 sig_type=std_logic lab=vcc}
-N 300 1980 280 1980 {lab=vcc}
-C {devices/lab_pin.sym} 280 1980 0 0 {name=l202 sig_type=std_logic lab=vcc}
-N 340 2010 340 2030 {lab=hc}
-C {devices/lab_pin.sym} 340 2030 0 1 {name=l203 sig_type=std_logic lab=hc}
-N 340 1980 360 1980 {lab=gnd}
-C {devices/lab_pin.sym} 360 1980 0 1 {name=l204 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 640 1980 0 0 {name=qh model=npn13G2 spiceprefix=X Nx=1}
-N 660 1950 660 1930 {lab=hc}
-C {devices/lab_pin.sym} 660 1930 0 1 {name=l205 sig_type=std_logic lab=hc}
-N 620 1980 600 1980 {lab=x}
-C {devices/lab_pin.sym} 600 1980 0 0 {name=l206 sig_type=std_logic lab=x}
-N 660 2010 660 2030 {lab=vb1}
-C {devices/lab_pin.sym} 660 2030 0 1 {name=l207 sig_type=std_logic lab=vb1}
-N 660 1980 680 1980 {lab=gnd}
-C {devices/lab_pin.sym} 680 1980 0 1 {name=l208 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 960 1980 0 0 {name=qsink_1 model=npn13G2 spiceprefix=X Nx=1}
-N 980 1950 980 1930 {lab=vb1}
-C {devices/lab_pin.sym} 980 1930 0 1 {name=l209 sig_type=std_logic lab=vb1}
-N 940 1980 920 1980 {lab=nb}
-C {devices/lab_pin.sym} 920 1980 0 0 {name=l210 sig_type=std_logic lab=nb}
-N 980 2010 980 2030 {lab=gnd}
-C {devices/lab_pin.sym} 980 2030 0 1 {name=l211 sig_type=std_logic lab=gnd}
-N 980 1980 1000 1980 {lab=gnd}
-C {devices/lab_pin.sym} 1000 1980 0 1 {name=l212 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1280 1980 0 0 {name=cvb1_1 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 1280 1950 1280 1930 {lab=vb1}
-C {devices/lab_pin.sym} 1280 1930 0 1 {name=l213 sig_type=std_logic lab=vb1}
-N 1280 2010 1280 2030 {lab=gnd}
-C {devices/lab_pin.sym} 1280 2030 0 1 {name=l214 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1600 1980 0 0 {name=cvb1_2 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 1600 1950 1600 1930 {lab=vb1}
-C {devices/lab_pin.sym} 1600 1930 0 1 {name=l215 sig_type=std_logic lab=vb1}
-N 1600 2010 1600 2030 {lab=gnd}
-C {devices/lab_pin.sym} 1600 2030 0 1 {name=l216 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=mp4_1 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 20 2230 20 2250 {lab=vb2}
-C {devices/lab_pin.sym} 20 2250 0 1 {name=l217 sig_type=std_logic lab=vb2}
-N -20 2200 -40 2200 {lab=pg}
-C {devices/lab_pin.sym} -40 2200 0 0 {name=l218 sig_type=std_logic lab=pg}
-N 20 2170 20 2150 {lab=vcc}
-C {devices/lab_pin.sym} 20 2150 0 1 {name=l219 sig_type=std_logic lab=vcc}
-N 20 2200 40 2200 {lab=vcc}
-C {devices/lab_pin.sym} 40 2200 0 1 {name=l220 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2200 0 0 {name=mp4_2 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 340 2230 340 2250 {lab=vb2}
-C {devices/lab_pin.sym} 340 2250 0 1 {name=l221 sig_type=std_logic lab=vb2}
-N 300 2200 280 2200 {lab=pg}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l222 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 0 2030 0 1 {name=l210 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 320 1980 0 0 {name=rrb model=rppd spiceprefix=X b=0 w=0.5u l=1.2u m=1 body=gnd}
+N 320 1950 320 1930 {lab=vb1}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l211 sig_type=std_logic lab=vb1}
+N 320 2010 320 2030 {lab=vb1r}
+C {devices/lab_pin.sym} 320 2030 0 1 {name=l212 sig_type=std_logic lab=vb1r}
+C {sg13g2_pr/cap_cmim.sym} 640 1980 0 0 {name=crep_1 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 640 1950 640 1930 {lab=x}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=l213 sig_type=std_logic lab=x}
+N 640 2010 640 2030 {lab=xz}
+C {devices/lab_pin.sym} 640 2030 0 1 {name=l214 sig_type=std_logic lab=xz}
+C {sg13g2_pr/cap_cmim.sym} 960 1980 0 0 {name=crep_2 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 960 1950 960 1930 {lab=x}
+C {devices/lab_pin.sym} 960 1930 0 1 {name=l215 sig_type=std_logic lab=x}
+N 960 2010 960 2030 {lab=xz}
+C {devices/lab_pin.sym} 960 2030 0 1 {name=l216 sig_type=std_logic lab=xz}
+C {sg13g2_pr/cap_cmim.sym} 1280 1980 0 0 {name=crep_3 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 1280 1950 1280 1930 {lab=x}
+C {devices/lab_pin.sym} 1280 1930 0 1 {name=l217 sig_type=std_logic lab=x}
+N 1280 2010 1280 2030 {lab=xz}
+C {devices/lab_pin.sym} 1280 2030 0 1 {name=l218 sig_type=std_logic lab=xz}
+C {sg13g2_pr/cap_cmim.sym} 1600 1980 0 0 {name=crep_4 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 1600 1950 1600 1930 {lab=x}
+C {devices/lab_pin.sym} 1600 1930 0 1 {name=l219 sig_type=std_logic lab=x}
+N 1600 2010 1600 2030 {lab=xz}
+C {devices/lab_pin.sym} 1600 2030 0 1 {name=l220 sig_type=std_logic lab=xz}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=rz model=rppd spiceprefix=X b=0 w=2u l=1.2u m=1 body=gnd}
+N 0 2170 0 2150 {lab=xz}
+C {devices/lab_pin.sym} 0 2150 0 1 {name=l221 sig_type=std_logic lab=xz}
+N 0 2230 0 2250 {lab=gnd}
+C {devices/lab_pin.sym} 0 2250 0 1 {name=l222 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 2200 0 0 {name=qdh model=npn13G2 spiceprefix=X Nx=1}
 N 340 2170 340 2150 {lab=vcc}
 C {devices/lab_pin.sym} 340 2150 0 1 {name=l223 sig_type=std_logic lab=vcc}
-N 340 2200 360 2200 {lab=vcc}
-C {devices/lab_pin.sym} 360 2200 0 1 {name=l224 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2200 0 0 {name=mp4_3 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 660 2230 660 2250 {lab=vb2}
-C {devices/lab_pin.sym} 660 2250 0 1 {name=l225 sig_type=std_logic lab=vb2}
-N 620 2200 600 2200 {lab=pg}
-C {devices/lab_pin.sym} 600 2200 0 0 {name=l226 sig_type=std_logic lab=pg}
-N 660 2170 660 2150 {lab=vcc}
-C {devices/lab_pin.sym} 660 2150 0 1 {name=l227 sig_type=std_logic lab=vcc}
-N 660 2200 680 2200 {lab=vcc}
-C {devices/lab_pin.sym} 680 2200 0 1 {name=l228 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2200 0 0 {name=mp4_4 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 980 2230 980 2250 {lab=vb2}
-C {devices/lab_pin.sym} 980 2250 0 1 {name=l229 sig_type=std_logic lab=vb2}
-N 940 2200 920 2200 {lab=pg}
-C {devices/lab_pin.sym} 920 2200 0 0 {name=l230 sig_type=std_logic lab=pg}
-N 980 2170 980 2150 {lab=vcc}
-C {devices/lab_pin.sym} 980 2150 0 1 {name=l231 sig_type=std_logic lab=vcc}
-N 980 2200 1000 2200 {lab=vcc}
-C {devices/lab_pin.sym} 1000 2200 0 1 {name=l232 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2200 0 0 {name=mp4_5 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 1300 2230 1300 2250 {lab=vb2}
-C {devices/lab_pin.sym} 1300 2250 0 1 {name=l233 sig_type=std_logic lab=vb2}
-N 1260 2200 1240 2200 {lab=pg}
-C {devices/lab_pin.sym} 1240 2200 0 0 {name=l234 sig_type=std_logic lab=pg}
-N 1300 2170 1300 2150 {lab=vcc}
-C {devices/lab_pin.sym} 1300 2150 0 1 {name=l235 sig_type=std_logic lab=vcc}
-N 1300 2200 1320 2200 {lab=vcc}
-C {devices/lab_pin.sym} 1320 2200 0 1 {name=l236 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2200 0 0 {name=mp4_6 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 1620 2230 1620 2250 {lab=vb2}
-C {devices/lab_pin.sym} 1620 2250 0 1 {name=l237 sig_type=std_logic lab=vb2}
-N 1580 2200 1560 2200 {lab=pg}
-C {devices/lab_pin.sym} 1560 2200 0 0 {name=l238 sig_type=std_logic lab=pg}
-N 1620 2170 1620 2150 {lab=vcc}
-C {devices/lab_pin.sym} 1620 2150 0 1 {name=l239 sig_type=std_logic lab=vcc}
-N 1620 2200 1640 2200 {lab=vcc}
-C {devices/lab_pin.sym} 1640 2200 0 1 {name=l240 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=mp4_7 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
-N 20 2450 20 2470 {lab=vb2}
-C {devices/lab_pin.sym} 20 2470 0 1 {name=l241 sig_type=std_logic lab=vb2}
-N -20 2420 -40 2420 {lab=pg}
-C {devices/lab_pin.sym} -40 2420 0 0 {name=l242 sig_type=std_logic lab=pg}
-N 20 2390 20 2370 {lab=vcc}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l243 sig_type=std_logic lab=vcc}
-N 20 2420 40 2420 {lab=vcc}
-C {devices/lab_pin.sym} 40 2420 0 1 {name=l244 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2420 0 0 {name=mp4_8 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 300 2200 280 2200 {lab=vcc}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l224 sig_type=std_logic lab=vcc}
+N 340 2230 340 2250 {lab=hc}
+C {devices/lab_pin.sym} 340 2250 0 1 {name=l225 sig_type=std_logic lab=hc}
+N 340 2200 360 2200 {lab=gnd}
+C {devices/lab_pin.sym} 360 2200 0 1 {name=l226 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 2200 0 0 {name=qh model=npn13G2 spiceprefix=X Nx=1}
+N 660 2170 660 2150 {lab=hc}
+C {devices/lab_pin.sym} 660 2150 0 1 {name=l227 sig_type=std_logic lab=hc}
+N 620 2200 600 2200 {lab=x}
+C {devices/lab_pin.sym} 600 2200 0 0 {name=l228 sig_type=std_logic lab=x}
+N 660 2230 660 2250 {lab=vb1}
+C {devices/lab_pin.sym} 660 2250 0 1 {name=l229 sig_type=std_logic lab=vb1}
+N 660 2200 680 2200 {lab=gnd}
+C {devices/lab_pin.sym} 680 2200 0 1 {name=l230 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=mn1_1 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 980 2170 980 2150 {lab=vb1}
+C {devices/lab_pin.sym} 980 2150 0 1 {name=l231 sig_type=std_logic lab=vb1}
+N 940 2200 920 2200 {lab=ng}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l232 sig_type=std_logic lab=ng}
+N 980 2230 980 2250 {lab=gnd}
+C {devices/lab_pin.sym} 980 2250 0 1 {name=l233 sig_type=std_logic lab=gnd}
+N 980 2200 1000 2200 {lab=gnd}
+C {devices/lab_pin.sym} 1000 2200 0 1 {name=l234 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2200 0 0 {name=mn1_2 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 1300 2170 1300 2150 {lab=vb1}
+C {devices/lab_pin.sym} 1300 2150 0 1 {name=l235 sig_type=std_logic lab=vb1}
+N 1260 2200 1240 2200 {lab=ng}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=l236 sig_type=std_logic lab=ng}
+N 1300 2230 1300 2250 {lab=gnd}
+C {devices/lab_pin.sym} 1300 2250 0 1 {name=l237 sig_type=std_logic lab=gnd}
+N 1300 2200 1320 2200 {lab=gnd}
+C {devices/lab_pin.sym} 1320 2200 0 1 {name=l238 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=cvb1_1 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 1600 2170 1600 2150 {lab=vb1}
+C {devices/lab_pin.sym} 1600 2150 0 1 {name=l239 sig_type=std_logic lab=vb1}
+N 1600 2230 1600 2250 {lab=gnd}
+C {devices/lab_pin.sym} 1600 2250 0 1 {name=l240 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 2420 0 0 {name=cvb1_2 model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 0 2390 0 2370 {lab=vb1}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l241 sig_type=std_logic lab=vb1}
+N 0 2450 0 2470 {lab=gnd}
+C {devices/lab_pin.sym} 0 2470 0 1 {name=l242 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2420 0 0 {name=mp4_1 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
 N 340 2450 340 2470 {lab=vb2}
-C {devices/lab_pin.sym} 340 2470 0 1 {name=l245 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 340 2470 0 1 {name=l243 sig_type=std_logic lab=vb2}
 N 300 2420 280 2420 {lab=pg}
-C {devices/lab_pin.sym} 280 2420 0 0 {name=l246 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 280 2420 0 0 {name=l244 sig_type=std_logic lab=pg}
 N 340 2390 340 2370 {lab=vcc}
-C {devices/lab_pin.sym} 340 2370 0 1 {name=l247 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 340 2370 0 1 {name=l245 sig_type=std_logic lab=vcc}
 N 340 2420 360 2420 {lab=vcc}
-C {devices/lab_pin.sym} 360 2420 0 1 {name=l248 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 640 2420 0 0 {name=r2 model=rppd spiceprefix=X b=0 w=0.5u l=10.87u m=1 body=gnd}
-N 640 2390 640 2370 {lab=vb2}
-C {devices/lab_pin.sym} 640 2370 0 1 {name=l249 sig_type=std_logic lab=vb2}
-N 640 2450 640 2470 {lab=t}
-C {devices/lab_pin.sym} 640 2470 0 1 {name=l250 sig_type=std_logic lab=t}
-C {sg13g2_pr/npn13G2.sym} 960 2420 0 0 {name=qi5_1 model=npn13G2 spiceprefix=X Nx=1}
-N 980 2390 980 2370 {lab=t}
-C {devices/lab_pin.sym} 980 2370 0 1 {name=l251 sig_type=std_logic lab=t}
-N 940 2420 920 2420 {lab=nb}
-C {devices/lab_pin.sym} 920 2420 0 0 {name=l252 sig_type=std_logic lab=nb}
-N 980 2450 980 2470 {lab=gnd}
-C {devices/lab_pin.sym} 980 2470 0 1 {name=l253 sig_type=std_logic lab=gnd}
-N 980 2420 1000 2420 {lab=gnd}
-C {devices/lab_pin.sym} 1000 2420 0 1 {name=l254 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1280 2420 0 0 {name=qi5_2 model=npn13G2 spiceprefix=X Nx=1}
-N 1300 2390 1300 2370 {lab=t}
-C {devices/lab_pin.sym} 1300 2370 0 1 {name=l255 sig_type=std_logic lab=t}
-N 1260 2420 1240 2420 {lab=nb}
-C {devices/lab_pin.sym} 1240 2420 0 0 {name=l256 sig_type=std_logic lab=nb}
-N 1300 2450 1300 2470 {lab=gnd}
-C {devices/lab_pin.sym} 1300 2470 0 1 {name=l257 sig_type=std_logic lab=gnd}
-N 1300 2420 1320 2420 {lab=gnd}
-C {devices/lab_pin.sym} 1320 2420 0 1 {name=l258 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1600 2420 0 0 {name=qds model=npn13G2 spiceprefix=X Nx=1}
-N 1620 2390 1620 2370 {lab=vb2}
-C {devices/lab_pin.sym} 1620 2370 0 1 {name=l259 sig_type=std_logic lab=vb2}
-N 1580 2420 1560 2420 {lab=vb2}
-C {devices/lab_pin.sym} 1560 2420 0 0 {name=l260 sig_type=std_logic lab=vb2}
-N 1620 2450 1620 2470 {lab=sc}
-C {devices/lab_pin.sym} 1620 2470 0 1 {name=l261 sig_type=std_logic lab=sc}
-N 1620 2420 1640 2420 {lab=gnd}
-C {devices/lab_pin.sym} 1640 2420 0 1 {name=l262 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 2640 0 0 {name=qs model=npn13G2 spiceprefix=X Nx=1}
-N 20 2610 20 2590 {lab=sc}
-C {devices/lab_pin.sym} 20 2590 0 1 {name=l263 sig_type=std_logic lab=sc}
-N -20 2640 -40 2640 {lab=t}
-C {devices/lab_pin.sym} -40 2640 0 0 {name=l264 sig_type=std_logic lab=t}
-N 20 2670 20 2690 {lab=gnd}
-C {devices/lab_pin.sym} 20 2690 0 1 {name=l265 sig_type=std_logic lab=gnd}
-N 20 2640 40 2640 {lab=gnd}
-C {devices/lab_pin.sym} 40 2640 0 1 {name=l266 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 320 2640 0 0 {name=cvb2 model=cap_cmim spiceprefix=X w=10u l=10u m=1}
-N 320 2610 320 2590 {lab=vb2}
-C {devices/lab_pin.sym} 320 2590 0 1 {name=l267 sig_type=std_logic lab=vb2}
-N 320 2670 320 2690 {lab=gnd}
-C {devices/lab_pin.sym} 320 2690 0 1 {name=l268 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 360 2420 0 1 {name=l246 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2420 0 0 {name=mp4_2 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 660 2450 660 2470 {lab=vb2}
+C {devices/lab_pin.sym} 660 2470 0 1 {name=l247 sig_type=std_logic lab=vb2}
+N 620 2420 600 2420 {lab=pg}
+C {devices/lab_pin.sym} 600 2420 0 0 {name=l248 sig_type=std_logic lab=pg}
+N 660 2390 660 2370 {lab=vcc}
+C {devices/lab_pin.sym} 660 2370 0 1 {name=l249 sig_type=std_logic lab=vcc}
+N 660 2420 680 2420 {lab=vcc}
+C {devices/lab_pin.sym} 680 2420 0 1 {name=l250 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2420 0 0 {name=mp4_3 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 980 2450 980 2470 {lab=vb2}
+C {devices/lab_pin.sym} 980 2470 0 1 {name=l251 sig_type=std_logic lab=vb2}
+N 940 2420 920 2420 {lab=pg}
+C {devices/lab_pin.sym} 920 2420 0 0 {name=l252 sig_type=std_logic lab=pg}
+N 980 2390 980 2370 {lab=vcc}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=l253 sig_type=std_logic lab=vcc}
+N 980 2420 1000 2420 {lab=vcc}
+C {devices/lab_pin.sym} 1000 2420 0 1 {name=l254 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2420 0 0 {name=mp4_4 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 1300 2450 1300 2470 {lab=vb2}
+C {devices/lab_pin.sym} 1300 2470 0 1 {name=l255 sig_type=std_logic lab=vb2}
+N 1260 2420 1240 2420 {lab=pg}
+C {devices/lab_pin.sym} 1240 2420 0 0 {name=l256 sig_type=std_logic lab=pg}
+N 1300 2390 1300 2370 {lab=vcc}
+C {devices/lab_pin.sym} 1300 2370 0 1 {name=l257 sig_type=std_logic lab=vcc}
+N 1300 2420 1320 2420 {lab=vcc}
+C {devices/lab_pin.sym} 1320 2420 0 1 {name=l258 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2420 0 0 {name=mp4_5 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 1620 2450 1620 2470 {lab=vb2}
+C {devices/lab_pin.sym} 1620 2470 0 1 {name=l259 sig_type=std_logic lab=vb2}
+N 1580 2420 1560 2420 {lab=pg}
+C {devices/lab_pin.sym} 1560 2420 0 0 {name=l260 sig_type=std_logic lab=pg}
+N 1620 2390 1620 2370 {lab=vcc}
+C {devices/lab_pin.sym} 1620 2370 0 1 {name=l261 sig_type=std_logic lab=vcc}
+N 1620 2420 1640 2420 {lab=vcc}
+C {devices/lab_pin.sym} 1640 2420 0 1 {name=l262 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=mp4_6 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 20 2670 20 2690 {lab=vb2}
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l263 sig_type=std_logic lab=vb2}
+N -20 2640 -40 2640 {lab=pg}
+C {devices/lab_pin.sym} -40 2640 0 0 {name=l264 sig_type=std_logic lab=pg}
+N 20 2610 20 2590 {lab=vcc}
+C {devices/lab_pin.sym} 20 2590 0 1 {name=l265 sig_type=std_logic lab=vcc}
+N 20 2640 40 2640 {lab=vcc}
+C {devices/lab_pin.sym} 40 2640 0 1 {name=l266 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2640 0 0 {name=mp4_7 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 340 2670 340 2690 {lab=vb2}
+C {devices/lab_pin.sym} 340 2690 0 1 {name=l267 sig_type=std_logic lab=vb2}
+N 300 2640 280 2640 {lab=pg}
+C {devices/lab_pin.sym} 280 2640 0 0 {name=l268 sig_type=std_logic lab=pg}
+N 340 2610 340 2590 {lab=vcc}
+C {devices/lab_pin.sym} 340 2590 0 1 {name=l269 sig_type=std_logic lab=vcc}
+N 340 2640 360 2640 {lab=vcc}
+C {devices/lab_pin.sym} 360 2640 0 1 {name=l270 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=mp4_8 model=sg13_lv_pmos spiceprefix=X ng=1 w=10u l=1u m=1}
+N 660 2670 660 2690 {lab=vb2}
+C {devices/lab_pin.sym} 660 2690 0 1 {name=l271 sig_type=std_logic lab=vb2}
+N 620 2640 600 2640 {lab=pg}
+C {devices/lab_pin.sym} 600 2640 0 0 {name=l272 sig_type=std_logic lab=pg}
+N 660 2610 660 2590 {lab=vcc}
+C {devices/lab_pin.sym} 660 2590 0 1 {name=l273 sig_type=std_logic lab=vcc}
+N 660 2640 680 2640 {lab=vcc}
+C {devices/lab_pin.sym} 680 2640 0 1 {name=l274 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} 960 2640 0 0 {name=r2 model=rppd spiceprefix=X b=0 w=0.5u l=9.81u m=1 body=gnd}
+N 960 2610 960 2590 {lab=vb2}
+C {devices/lab_pin.sym} 960 2590 0 1 {name=l275 sig_type=std_logic lab=vb2}
+N 960 2670 960 2690 {lab=t}
+C {devices/lab_pin.sym} 960 2690 0 1 {name=l276 sig_type=std_logic lab=t}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2640 0 0 {name=mn2_1 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 1300 2610 1300 2590 {lab=t}
+C {devices/lab_pin.sym} 1300 2590 0 1 {name=l277 sig_type=std_logic lab=t}
+N 1260 2640 1240 2640 {lab=ng}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l278 sig_type=std_logic lab=ng}
+N 1300 2670 1300 2690 {lab=gnd}
+C {devices/lab_pin.sym} 1300 2690 0 1 {name=l279 sig_type=std_logic lab=gnd}
+N 1300 2640 1320 2640 {lab=gnd}
+C {devices/lab_pin.sym} 1320 2640 0 1 {name=l280 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2640 0 0 {name=mn2_2 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 1620 2610 1620 2590 {lab=t}
+C {devices/lab_pin.sym} 1620 2590 0 1 {name=l281 sig_type=std_logic lab=t}
+N 1580 2640 1560 2640 {lab=ng}
+C {devices/lab_pin.sym} 1560 2640 0 0 {name=l282 sig_type=std_logic lab=ng}
+N 1620 2670 1620 2690 {lab=gnd}
+C {devices/lab_pin.sym} 1620 2690 0 1 {name=l283 sig_type=std_logic lab=gnd}
+N 1620 2640 1640 2640 {lab=gnd}
+C {devices/lab_pin.sym} 1640 2640 0 1 {name=l284 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=mn2_3 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 20 2830 20 2810 {lab=t}
+C {devices/lab_pin.sym} 20 2810 0 1 {name=l285 sig_type=std_logic lab=t}
+N -20 2860 -40 2860 {lab=ng}
+C {devices/lab_pin.sym} -40 2860 0 0 {name=l286 sig_type=std_logic lab=ng}
+N 20 2890 20 2910 {lab=gnd}
+C {devices/lab_pin.sym} 20 2910 0 1 {name=l287 sig_type=std_logic lab=gnd}
+N 20 2860 40 2860 {lab=gnd}
+C {devices/lab_pin.sym} 40 2860 0 1 {name=l288 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=mn2_4 model=sg13_lv_nmos spiceprefix=X ng=1 w=5u l=4u m=1}
+N 340 2830 340 2810 {lab=t}
+C {devices/lab_pin.sym} 340 2810 0 1 {name=l289 sig_type=std_logic lab=t}
+N 300 2860 280 2860 {lab=ng}
+C {devices/lab_pin.sym} 280 2860 0 0 {name=l290 sig_type=std_logic lab=ng}
+N 340 2890 340 2910 {lab=gnd}
+C {devices/lab_pin.sym} 340 2910 0 1 {name=l291 sig_type=std_logic lab=gnd}
+N 340 2860 360 2860 {lab=gnd}
+C {devices/lab_pin.sym} 360 2860 0 1 {name=l292 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 2860 0 0 {name=qds model=npn13G2 spiceprefix=X Nx=1}
+N 660 2830 660 2810 {lab=vb2}
+C {devices/lab_pin.sym} 660 2810 0 1 {name=l293 sig_type=std_logic lab=vb2}
+N 620 2860 600 2860 {lab=vb2}
+C {devices/lab_pin.sym} 600 2860 0 0 {name=l294 sig_type=std_logic lab=vb2}
+N 660 2890 660 2910 {lab=sc}
+C {devices/lab_pin.sym} 660 2910 0 1 {name=l295 sig_type=std_logic lab=sc}
+N 660 2860 680 2860 {lab=gnd}
+C {devices/lab_pin.sym} 680 2860 0 1 {name=l296 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 960 2860 0 0 {name=qs model=npn13G2 spiceprefix=X Nx=1}
+N 980 2830 980 2810 {lab=sc}
+C {devices/lab_pin.sym} 980 2810 0 1 {name=l297 sig_type=std_logic lab=sc}
+N 940 2860 920 2860 {lab=t}
+C {devices/lab_pin.sym} 920 2860 0 0 {name=l298 sig_type=std_logic lab=t}
+N 980 2890 980 2910 {lab=gnd}
+C {devices/lab_pin.sym} 980 2910 0 1 {name=l299 sig_type=std_logic lab=gnd}
+N 980 2860 1000 2860 {lab=gnd}
+C {devices/lab_pin.sym} 1000 2860 0 1 {name=l300 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1280 2860 0 0 {name=cvb2 model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+N 1280 2830 1280 2810 {lab=vb2}
+C {devices/lab_pin.sym} 1280 2810 0 1 {name=l301 sig_type=std_logic lab=vb2}
+N 1280 2890 1280 2910 {lab=gnd}
+C {devices/lab_pin.sym} 1280 2910 0 1 {name=l302 sig_type=std_logic lab=gnd}
