@@ -15,6 +15,10 @@ namespace eval layout {
     # TRANS window. The deck alone passes down to 5.3 x 5.71, where the rings overlap inwards.
     variable npn_pitch {5.8 6.21}
 
+    # folded rsil: finger spacing (Gat.b) and rows of head contacts
+    variable snake_space 0.18
+    variable snake_cuts 6
+
     # per via: least region, then the metal grown below and above it, across and along
     # the region's long side. Magic puts the cuts 5 nm inside a Via1-4 region and 0.1 or
     # 0.5 um inside TopVia1 and TopVia2, which leaves the endcap rules to the long side.
@@ -367,14 +371,14 @@ proc layout::npn_tie {rows} {
     return [tap_ring ptap $x1 $y1 $x2 $y2 0.5]
 }
 
-# sg13_lv_pmos, w being the SPICE total width over ng fingers
-proc layout::pmos_cell {w l {ng 1}} {
-    set name pmos_w[token $w]_l[token $l]_ng$ng
+# sg13_lv_pmos or sg13_lv_nmos, w being the SPICE total width over ng fingers
+proc layout::mos_cell {kind w l ng} {
+    set name [string range $kind end-3 end]_w[token $w]_l[token $l]_ng$ng
     if {[info exists layout::pins($name)]} {
         return $name
     }
     set finger [expr {double($w) / $ng}]
-    generate sg13_lv_pmos $name [list w $finger l $l nf $ng topc 1 botc 0 \
+    generate $kind $name [list w $finger l $l nf $ng topc 1 botc 0 \
         conn_gates 1 viagate 0 doports 0 guard 0]
 
     # source and drain strips, left to right
@@ -391,14 +395,19 @@ proc layout::pmos_cell {w l {ng 1}} {
     }
     lassign [lindex $strips 0] - - bottom - top
     set gate [extent metal1 -1000 [expr {$top + 0.01}] 1000 1000]
-    set well [extent nwell -1000 -1000 1000 1000]
+    set found [dict create G $gate]
+    if {$kind eq "sg13_lv_pmos"} {
+        set body [extent nwell -1000 -1000 1000 1000]
+        dict set found well $body
+    } else {
+        set body [extent ndiff -1000 -1000 1000 1000]
+    }
 
     # drains joined below and sources above the gate, each bar 0.21 um from the other strips' ends
     set drain_bar [list metal2 [lindex $strips 0 1] [expr {$bottom - 0.51}] \
                        [lindex $strips end 3] [expr {$bottom - 0.21}]]
     set source_bar [list metal2 [lindex $strips 0 1] [expr {$top + 0.21}] \
                         [lindex $strips end 3] [expr {$top + 0.51}]]
-    set found [dict create G $gate well $well]
     for {set index 0} {$index <= $ng} {incr index} {
         lassign [lindex $strips $index] layer x1 y1 x2 y2
         if {$index % 2 == 0} {
@@ -413,12 +422,24 @@ proc layout::pmos_cell {w l {ng 1}} {
     paint_shape $source_bar
     dict set found D $drain_bar
     dict set found S $source_bar
-    dict set found outline [lreplace [span [list $well $gate $drain_bar $source_bar]] 0 0 outline]
+    dict set found outline [lreplace [span [list $body $gate $drain_bar $source_bar]] 0 0 outline]
     return [close_cell $name $found]
+}
+
+proc layout::pmos_cell {w l {ng 1}} {
+    return [mos_cell sg13_lv_pmos $w $l $ng]
+}
+
+proc layout::nmos_cell {w l {ng 1}} {
+    return [mos_cell sg13_lv_nmos $w $l $ng]
 }
 
 proc layout::pmos {name x y w l {ng 1} {orient 0}} {
     return [placed [pmos_cell $w $l $ng] $name $x $y $orient]
+}
+
+proc layout::nmos {name x y w l {ng 1} {orient 0}} {
+    return [placed [nmos_cell $w $l $ng] $name $x $y $orient]
 }
 
 # rsil, rppd and rhigh with bar 0 and no guard ring, l along y.
@@ -475,6 +496,85 @@ proc layout::resistor_chain {kind name x y w l pieces {orient 0}} {
     set outlines [lmap unit $units {dict get $unit outline}]
     return [dict create P [dict get [lindex $units 0] P] \
                 M [dict get [lindex $units end] $last] outline [span $outlines]]
+}
+
+# rsil folded into an even number of fingers of one body, both heads at the bottom, so that no
+# contact or metal lies in series inside it. Magic's own snake leaves out the poly between the
+# last finger and its head, and pops one box too many, so the body is painted here.
+#
+# The kit's rsil model counts each bend as two corner squares of (w + 0.01) / 1.85 and the gap
+# between the fingers, while Magic extracts the body's full area over w. The fingers are cut so
+# that the model's length equals l, and Magic then reports about 0.45 w more for each bend.
+proc layout::snake_finger {w l fingers} {
+    variable snake_space
+    set bend [expr {2.0 * $w - 2.0 * ($w + 0.01) / 1.85 - $snake_space}]
+    return [snap [expr {(double($l) + ($fingers - 1) * $bend) / $fingers}]]
+}
+
+# depth of a head below the body: contacts 0.12 um clear of it (Rsil.b), then the pad
+proc layout::snake_depth {} {
+    variable snake_cuts
+    return [expr {0.12 + $snake_cuts * 0.34 - 0.18 + 0.07 + 0.2}]
+}
+
+proc layout::snake_height {w l fingers} {
+    return [expr {[snake_finger $w $l $fingers] + [snake_depth] + 0.4}]
+}
+
+# head below a free end: poly widened outwards to two columns of contacts under a Metal2 pad
+proc layout::snake_head {x w side} {
+    set inner [expr {$x - $side * $w / 2.0}]
+    set outer [expr {$inner + $side * 0.64}]
+    set pad_bottom [expr {-[snake_depth]}]
+    lassign [ordered $inner 0 $outer [expr {$pad_bottom + 0.2}]] x1 y1 x2 y2
+    box_to $x1 $y1 $x2 0
+    paint poly
+    box_to [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] -0.12
+    paint pc
+    set middle [expr {($x1 + $x2) / 2.0}]
+    rect metal1 [expr {$middle - 0.45}] $pad_bottom [expr {$middle + 0.45}] -0.07
+    return [via metal1 metal2 [expr {$middle - 0.4}] [expr {$pad_bottom + 0.05}] [expr {$middle + 0.4}] -0.12]
+}
+
+proc layout::snake_cell {kind w l fingers} {
+    variable snake_space
+    if {$kind ne "rsil"} {
+        fail "only rsil is drawn folded, not '$kind'"
+    }
+    if {$fingers < 2 || $fingers % 2} {
+        fail "a folded resistor needs an even number of fingers, not $fingers"
+    }
+    set name ${kind}_w[token $w]_l[token $l]_f$fingers
+    if {[info exists layout::pins($name)]} {
+        return $name
+    }
+    set finger [snake_finger $w $l $fingers]
+    set pitch [expr {$w + $snake_space}]
+    cellname create $name
+    pushstack $name
+    box values 0 0 0 0
+
+    # fingers from x = 0, bends at the top after even fingers and at the bottom after odd ones
+    for {set index 0} {$index < $fingers} {incr index} {
+        set x [expr {$index * $pitch}]
+        box_to [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $finger
+        paint nres
+        if {$index < $fingers - 1} {
+            set y [expr {$index % 2 == 0 ? $finger - $w : 0}]
+            box_to [expr {$x + $w / 2.0}] $y [expr {$x + $pitch - $w / 2.0}] [expr {$y + $w}]
+            paint nres
+        }
+    }
+
+    set found [dict create \
+        P [snake_head 0 $w -1] \
+        M [snake_head [expr {($fingers - 1) * $pitch}] $w 1]]
+    dict set found outline [grown [list outline {*}[lrange [cell_bbox] 0 3]] 0.2]
+    return [close_cell $name $found]
+}
+
+proc layout::resistor_snake {kind name x y w l fingers {orient 0}} {
+    return [placed [snake_cell $kind $w $l $fingers] $name $x $y $orient]
 }
 
 # cap_cmim unit of at most 30 x 30, top plate on TopMetal1 and bottom on Metal5

@@ -166,6 +166,76 @@ proc layout::bias_stacked {upper lower} {
     rect metal2 [expr {$x - 0.3}] [expr {$y_lower + 1.03}] [expr {$x + 0.3}] [expr {$y_upper - 0.7}]
 }
 
+# NMOS sinks in two rows inside a ptap ring from x1 y1. The mirror order reads the same both
+# ways, so its two halves are each other reversed and every group's centroid is the block's middle.
+proc layout::bias_sinks {x1 y1} {
+    set w [dict get $sizing::nmos w]
+    set l [dict get $sizing::nmos l]
+    set counts [dict create mn0 $sizing::sink_diode_units mn1 $sizing::buffer_sink_units \
+                    mn2 $sizing::cascode_sink_units]
+    set drains {mn0 ng mn1 vb1 mn2 t}
+    set order [bias_mirror_order $counts]
+    set columns [expr {[llength $order] / 2}]
+    if {[llength $order] % 2 || $columns < 3} {
+        fail "[llength $order] nmos sink units do not fold into two rows of three or more"
+    }
+    set unit [set layout::pins([nmos_cell $w $l 1])]
+    lassign [dict get $unit outline] - unit_x1 unit_y1 unit_x2 unit_y2
+    lassign [dict get $unit D0] - - strip_bottom - strip_top
+    lassign [dict get $unit S] - - source_y1 - source_y2
+    lassign [dict get $unit G] - - gate_y1 - gate_y2
+    set buses {t {-2.3 -1.6} vb1 {-1.2 -0.5} ng {-0.1 0.6}}
+    if {$strip_bottom > -2.35 || $strip_top < 0.65} {
+        fail "nmos sinks of w = $w are too short for the buses across them"
+    }
+
+    # places and ring
+    set pitch [expr {$unit_x2 - $unit_x1 + 0.22}]
+    set first_x [expr {$x1 + 1.0 - $unit_x1}]
+    set last_x [expr {$first_x + ($columns - 1) * $pitch}]
+    set first_y [expr {$y1 + 1.0 - $unit_y1}]
+    set rows [list $first_y [expr {$first_y + $unit_y2 - $unit_y1 + 0.4}]]
+    set gate_x [expr {$last_x + $unit_x2 + 0.65}]
+    set risers [dict create ng $gate_x vb1 [expr {$first_x + $pitch}] t [expr {$first_x + 2 * $pitch}]]
+    set x2 [expr {$gate_x + 1.35}]
+    set y2 [expr {[lindex $rows end] + $unit_y2 + 1.0}]
+    tap_ring ptap $x1 $y1 $x2 $y2 0.5
+
+    set index 0
+    foreach y $rows {
+        foreach name [lrange $order $index [expr {$index + $columns - 1}]] {
+            set pins [nmos ${name}_$index [expr {$first_x + ($index % $columns) * $pitch}] $y $w $l 1]
+            lassign [dict get $pins D0] - a1 - a2 -
+            lassign [dict get $buses [dict get $drains $name]] b1 b2
+            via metal2 metal3 $a1 [expr {$y + $b1 + 0.1}] $a2 [expr {$y + $b2 - 0.1}]
+            incr index
+        }
+
+        # sources to the ring on the left, gates to the ng riser on the right
+        set left [expr {$first_x + $unit_x1}]
+        set right [expr {$last_x + $unit_x2}]
+        rect metal2 [expr {$x1 + 0.1}] [expr {$y + $source_y1}] $right [expr {$y + $source_y2}]
+        via metal1 metal2 [expr {$x1 + 0.1}] [expr {$y + $source_y1}] [expr {$x1 + 0.4}] [expr {$y + $source_y2}]
+        rect metal1 $left [expr {$y + $gate_y1}] $gate_x [expr {$y + $gate_y2}]
+        via metal1 metal4 [expr {$gate_x - 0.25}] [expr {$y + $gate_y1 - 0.1}] \
+            [expr {$gate_x + 0.25}] [expr {$y + $gate_y2 + 0.1}]
+        dict for {net span} $buses {
+            lassign $span b1 b2
+            set end [expr {$net eq "ng" ? $gate_x + 0.25 : $right}]
+            rect metal3 $left [expr {$y + $b1}] $end [expr {$y + $b2}]
+            set x [dict get $risers $net]
+            via metal3 metal4 [expr {$x - 0.25}] [expr {$y + $b1 + 0.1}] [expr {$x + 0.25}] [expr {$y + $b2 - 0.1}]
+        }
+    }
+
+    # risers start at the lower row's buses and are drawn up to the channel with it
+    set channel {}
+    dict for {net x} $risers {
+        lappend channel [list $net $x [expr {$first_y + [lindex [dict get $buses $net] 0]}]]
+    }
+    return [dict create outline [list outline $x1 $y1 $x2 $y2] channel $channel]
+}
+
 proc layout::bias_draw {} {
     variable bias_risers {}
     set nets [dict create]
@@ -194,8 +264,9 @@ proc layout::bias_draw {} {
     set w [dict get $sizing::mirror w]
     set l [dict get $sizing::mirror l]
     set counts [dict create mp1 1 mp2 $sizing::core_mirror_units \
-                    mp3 $sizing::replica_mirror_units mp4 $sizing::cascode_mirror_units]
-    set drains {mp1 pg mp2 ya mp3 x mp4 vb2}
+                    mp3 $sizing::replica_mirror_units mp4 $sizing::cascode_mirror_units \
+                    mp5 $sizing::sink_leg_units]
+    set drains {mp1 pg mp2 ya mp3 x mp4 vb2 mp5 nd}
     set order [list dummy {*}[bias_mirror_order $counts] dummy]
     set mos [set layout::pins([pmos_cell $w $l 1])]
     lassign [dict get $mos outline] - mos_x1 mos_y1 mos_x2 -
@@ -210,11 +281,11 @@ proc layout::bias_draw {} {
     tap_ring ntap $x0 $ntap_bottom $ntap_right $ntap_top 0.6
 
     # metal3 buses across the row, each strip taken up where its net crosses
-    if {$strip_bottom > -2.6 || $strip_top < 4.5} {
+    if {$strip_bottom > -4.0 || $strip_top < 4.5} {
         fail "mirror devices of w = $w are too short for the buses across them"
     }
     set buses [dict create]
-    foreach {net y1 y2} {vcc 3.2 4.4 pg 1.8 2.6 ya 0.4 1.2 x -1.0 -0.2 vb2 -2.4 -1.6} {
+    foreach {net y1 y2} {vcc 3.2 4.4 pg 1.8 2.6 ya 0.4 1.2 x -1.0 -0.2 vb2 -2.4 -1.6 nd -3.8 -3.0} {
         dict set buses $net [list [expr {$mos_y + $y1}] [expr {$mos_y + $y2}]]
     }
     set devices {}
@@ -310,11 +381,10 @@ proc layout::bias_draw {} {
     lassign [bias_emitter_up $qs -0.3 0.3] - x1 y1 x2 -
     lappend channel [list gnd [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.1}]]
 
-    # delta-VBE array: qb round qa and the units that mirror qa, dummies at the row ends
-    set groups [list qsink $sizing::buffer_sink_units qa $sizing::core_small_units \
-                    qi5 $sizing::cascode_sink_units qb $sizing::core_large_units]
-    set collector {qsink vb1 qa nb qi5 t qb xb}
-    set emitter {qsink gnd qa gnd qi5 gnd qb r1}
+    # delta-VBE array: qb round qa, dummies at the row ends
+    set groups [list qa $sizing::core_small_units qb $sizing::core_large_units]
+    set collector {qa nb qb xb}
+    set emitter {qa gnd qb r1}
     set total [tcl::mathop::+ {*}[dict values $groups]]
     set rows [expr {min(3, $total)}]
     set active [expr {int(ceil(double($total) / $rows))}]
@@ -342,8 +412,6 @@ proc layout::bias_draw {} {
     lassign [dict get [lindex $array 0] outline] - array_left - array_right -
     set join_x [dict create \
         xb [expr {[lindex $column_x 0] + 2.15}] \
-        vb1 [expr {[lindex $column_x $replica+1] - 1.35}] \
-        t [expr {[lindex $column_x $replica+2] - 3.25}] \
         r1 [expr {$array_right - 2.1}] \
         gnd [expr {$array_right - 0.9}]]
     set track_right [expr {max($array_right - 0.3, [tcl::mathfunc::max {*}[dict values $join_x]] + 0.3)}]
@@ -400,7 +468,7 @@ proc layout::bias_draw {} {
     set array_top [expr {$array_y + ($rows - 1) * $pitch_y + 1.85 + 0.9 * ([llength $slots] - 1) + 0.25}]
 
     # channel above the array: a metal3 track for each net, metal4 onto it from above and below
-    set channel_nets {nb t xb vb1 gnd}
+    set channel_nets {ng nb t xb vb1 gnd}
     set channel_y [dict create]
     set index 0
     foreach net $channel_nets {
@@ -409,7 +477,7 @@ proc layout::bias_draw {} {
     }
 
     # collector nets of the rows joined over the array
-    foreach net {xb vb1 t} {
+    foreach net $slots {
         set x [dict get $join_x $net]
         set low ""
         for {set row 0} {$row < $rows} {incr row} {
@@ -434,45 +502,66 @@ proc layout::bias_draw {} {
     }
     via metal2 metal3 [expr {$base_x - 0.2}] [expr {$y - 0.2}] [expr {$base_x + 0.2}] [expr {$y + 0.2}]
 
-    # r1 right of the array, both ends at the bottom
+    # r1 right of the array, one folded body with both heads at the bottom
     set reference [dict get $sizing::reference]
     set room [expr {$ntap_bottom - 0.81 - $cap_bottom}]
-    set pieces 2
-    while {double([dict get $reference l]) / $pieces + 1.2 > $room} {
-        incr pieces 2
+    set fingers 2
+    while {[snake_height [dict get $reference w] [dict get $reference l] $fingers] > $room} {
+        incr fingers 2
     }
-    set piece [resistor_cell [dict get $reference kind] [dict get $reference w] \
-                   [expr {double([dict get $reference l]) / $pieces}]]
-    lassign [dict get [set layout::pins($piece)] outline] - ox1 - - oy2
-    set r1 [resistor_chain [dict get $reference kind] r1 [expr {$array_right + 0.6 - $ox1}] \
-                [expr {$cap_bottom + $oy2}] [dict get $reference w] [dict get $reference l] $pieces v]
+    set cell [snake_cell [dict get $reference kind] [dict get $reference w] [dict get $reference l] $fingers]
+    lassign [dict get [set layout::pins($cell)] outline] - ox1 oy1 - -
+    set r1 [resistor_snake [dict get $reference kind] r1 [expr {$array_right + 0.6 - $ox1}] \
+                [expr {$cap_bottom - $oy1}] [dict get $reference w] [dict get $reference l] $fingers]
+
+    # the qb emitter tracks run on to a wide column that stands on r1's head
     lassign [dict get $r1 P] - x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2}]
-    set end_y [expr {($y1 + $y2) / 2}]
-    set x [dict get $join_x r1]
-    dict set nets r1 [bias_vertical metal4 $x [expr {$end_y - 0.3}] [expr {[dict get $tracks [expr {$rows - 1}] r1] + 0.25}]]
+    set x [expr {($x1 + $x2) / 2}]
+    via metal2 metal4 $x1 $y1 $x2 $y2
+    dict set nets r1 [bias_vertical metal4 $x $y1 [expr {[dict get $tracks [expr {$rows - 1}] r1] + 0.3}] 1.6]
     for {set row 0} {$row < $rows} {incr row} {
         set y [dict get $tracks $row r1]
-        via metal3 metal4 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+        bias_horizontal metal3 $y [expr {$track_right - 0.3}] [expr {$x + 0.8}]
+        via metal3 metal4 [expr {$x - 0.7}] [expr {$y - 0.2}] [expr {$x + 0.7}] [expr {$y + 0.2}]
     }
-    via metal3 metal4 [expr {$x - 0.25}] [expr {$end_y - 0.25}] [expr {$x + 0.25}] [expr {$end_y + 0.25}]
-    bias_horizontal metal3 $end_y [expr {$x - 0.25}] [expr {$middle + 0.25}]
-    via metal2 metal3 [expr {$middle - 0.2}] [expr {$y1 + 0.02}] [expr {$middle + 0.2}] [expr {$y2 - 0.02}]
 
-    # r1 returns to the emitter ground of the array rather than along the ring
+    # Kelvin return: r1's low end goes on Metal5 to the ground track right over each qa emitter,
+    # so that no other current of the cell flows between it and qa. The taps reach along the
+    # track as far as the Metal4 columns over the array allow.
     lassign [dict get $r1 M] - x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2}]
+    via metal2 metal5 $x1 $y1 $x2 $y2
+    set return_right $x2
+    set return_top $y2
+    for {set row 0} {$row < $rows} {incr row} {
+        set line [dict get [lindex $array $row] units]
+        set y [dict get $tracks $row gnd]
+        foreach column [lsearch -all [lindex $grid $row] qa] {
+            set x [lindex [centre [dict get [lindex $line $column+1] E]] 0]
+            set left [expr {$x - 1.2}]
+            set right [expr {$x + 1.2}]
+            foreach other [dict values [dict remove $join_x r1]] {
+                if {$other < $x} {
+                    set left [expr {max($left, $other + 0.6)}]
+                } else {
+                    set right [expr {min($right, $other - 0.6)}]
+                }
+            }
+            via metal3 metal4 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+            via metal4 metal5 $left [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+            bias_horizontal metal5 $y $left $return_right 2.0
+            set return_top [expr {max($return_top, $y + 1.0)}]
+        }
+    }
+    rect metal5 [expr {$return_right - 2.0}] $y1 $return_right $return_top
+
+    # ground tracks of the array down to the ring at the right
     set x [dict get $join_x gnd]
-    set return_y [expr {$edge + $ring + 0.5}]
     bias_vertical metal4 $x [expr {$edge + 0.15}] [expr {[dict get $tracks [expr {$rows - 1}] gnd] + 0.25}]
     for {set row 0} {$row < $rows} {incr row} {
         set y [dict get $tracks $row gnd]
         via metal3 metal4 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
     }
     via metal1 metal4 [expr {$x - 0.25}] [expr {$ring_middle - 0.3}] [expr {$x + 0.25}] [expr {$ring_middle + 0.3}]
-    bias_horizontal metal4 $return_y [expr {$x - 0.25}] [expr {$middle + 0.3}]
-    rect metal2 [expr {$middle - 0.3}] [expr {$return_y - 0.3}] [expr {$middle + 0.3}] $y2
-    via metal2 metal4 [expr {$middle - 0.25}] [expr {$return_y - 0.25}] [expr {$middle + 0.25}] [expr {$return_y + 0.25}]
 
     # replica emitter resistors and base resistor under the branches
     set degeneration [dict get $sizing::degeneration]
@@ -491,9 +580,15 @@ proc layout::bias_draw {} {
         set pins [resistor [dict get $degeneration kind] rrdeg_$index $x $resistor_y \
                       [dict get $degeneration w] [dict get $degeneration l]]
         lassign [dict get $pins P] - - y1 - y2
-        via metal2 metal4 [expr {$x - 0.4}] [expr {$y1 + 0.02}] [expr {$x + 0.4}] [expr {$y2 - 0.02}]
+        rect metal2 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
+        via metal2 metal4 [expr {$x - 0.6}] [expr {$y1 + 0.02}] [expr {$x + 0.6}] [expr {$y2 - 0.02}]
         lassign [bias_emitter_up $input -0.3 0.3] - - emitter_bottom - -
-        dict set nets qr_e$index [bias_vertical metal4 $x $y1 [expr {$emitter_bottom + 0.1}]]
+        # a metal2 strap from the emitter straight onto the resistor head, as in the driver, with
+        # the via stack to metal4 beside it, so that the replica's emitter wiring matches the
+        # input units'
+        lassign [centre [dict get $input E]] - emitter_y
+        dict set nets qr_e$index [rect metal2 [expr {$x - 0.4}] $y2 [expr {$x + 0.4}] $emitter_y]
+        bias_vertical metal4 $x $y1 [expr {$emitter_bottom + 0.1}] 1.0
         # the low end is strapped down on Metal2 as in the driver, and taken up to the ground bar
         # on Metal5 below the pad
         lassign [dict get $pins M] - - y1 - y2
@@ -548,14 +643,47 @@ proc layout::bias_draw {} {
     via metal2 metal4 [expr {$x - 0.2}] [expr {$y1 + 0.02}] [expr {$x + 0.2}] [expr {$y2 - 0.02}]
     bias_riser $buses vcc $x $y1
 
-    # cvb2 above the channel, its bottom plate down onto the gnd track
+    # qd3 between rstart and r1 at the height of the upper branch row, rnd under it
+    lassign [dict get $rstart outline] - - - rstart_right -
+    lassign [dict get $r1 outline] - r1_left - r1_right -
+    set x [expr {($rstart_right + $r1_left) / 2.0}]
+    if {$r1_left - $rstart_right < 7.7} {
+        fail "no room for qd3 between rstart and r1"
+    }
+    set leg [npn_array qd3 $x $upper_y 1 1 {}]
+    set leg_tie [npn_tie $leg]
+    set qd3 [lindex [dict get [lindex $leg 0] units] 0]
+    bias_diode $qd3
+    lassign [bias_collector_up $qd3] - x1 y1 x2 -
+    bias_riser $buses nd [expr {($x1 + $x2) / 2}] $y1
+    lassign [bias_emitter_up $qd3 -0.3 0.3] - - emitter_bottom - -
+    set drop [dict get $sizing::sink_drop]
+    set cell [resistor_cell [dict get $drop kind] [dict get $drop w] [dict get $drop l]]
+    set y [expr {[lindex [dict get [lindex $leg 0] outline] 2] - 0.73 - [lindex [dict get [set layout::pins($cell)] outline] 4]}]
+    set rnd [resistor [dict get $drop kind] rnd $x $y [dict get $drop w] [dict get $drop l]]
+    lassign [dict get $rnd P] - - y1 - y2
+    via metal2 metal4 [expr {$x - 0.2}] [expr {$y1 + 0.02}] [expr {$x + 0.2}] [expr {$y2 - 0.02}]
+    dict set nets ne [bias_vertical metal4 $x $y1 [expr {$emitter_bottom + 0.1}]]
+    lassign [dict get $rnd M] - - y1 - y2
+    via metal2 metal4 [expr {$x - 0.2}] [expr {$y1 + 0.02}] [expr {$x + 0.2}] [expr {$y2 - 0.02}]
+    lappend channel [list ng $x $y2]
+
+    # the tie ring of qd3 reaches ground through the channel, as nothing else near it is at gnd
+    lassign [dict get $leg_tie bottom] - - y1 - y2
+    set x [expr {$x - 2.0}]
+    via metal1 metal4 [expr {$x - 0.25}] [expr {$y1 + 0.1}] [expr {$x + 0.25}] [expr {$y2 - 0.1}]
+    lappend channel [list gnd $x [expr {$y1 + 0.1}]]
+
+    # nmos sinks right of r1, their ring strapped to the cell ring below
+    set sinks [bias_sinks [expr {$r1_right + 0.6}] [expr {$edge + $ring + 0.5}]]
+    lassign [dict get $sinks outline] - x1 y1 sinks_right -
+    rect metal1 [expr {$x1 + 0.5}] $ring_middle [expr {$x1 + 1.1}] [expr {$y1 + 0.25}]
+    lappend channel {*}[dict get $sinks channel]
+
+    # cvb2 above the channel right of r1, its bottom plate down onto the gnd track
     set cvb2_w [dict get $cvb2 w]
     set cvb2_l [dict get $cvb2 l]
-    set x [expr {[lindex [dict get $rstart outline] 3] + 1.6 + $cvb2_w / 2.0}]
-    lassign [dict get $r1 outline] - r1_left - r1_right -
-    if {$x + $cvb2_w / 2.0 + 0.6 > $r1_left - 0.5} {
-        set x [expr {$r1_right + 1.6 + $cvb2_w / 2.0}]
-    }
+    set x [expr {$r1_right + 1.6 + $cvb2_w / 2.0}]
     set y [dict get $channel_y gnd]
     set cap [cmim cvb2 $x [expr {$y + 1.9 + $cvb2_l / 2.0}] $cvb2_w $cvb2_l]
     lassign [dict get $cap bottom] - - cap_bottom_edge cap_right cap_top_edge
@@ -568,7 +696,7 @@ proc layout::bias_draw {} {
 
     # cvb1 and crep right of the devices
     set cvb1_w [dict get $cvb1 w]
-    set cvb1_left [expr {max($ntap_right, $r1_right, $cap_right) + 0.9}]
+    set cvb1_left [expr {max($ntap_right, $sinks_right, $cap_right) + 0.9}]
     set cvb1_right [expr {$cvb1_left + $cvb1_w + 1.2}]
     set cvb1_bank [cmim_bank cvb1 [expr {$cvb1_left + 0.6 + $cvb1_w / 2.0}] [expr {$cap_bottom + 0.6 + [dict get $cvb1 l] / 2.0}] \
         $cvb1_w [dict get $cvb1 l] 1 $cvb1_rows]
@@ -602,7 +730,7 @@ proc layout::bias_draw {} {
     set y [bias_plate_via $crep_bank [dict get $crep l] $via_x [expr {($y1 + $y2) / 2}]]
     rect metal6 [expr {$via_x - 0.32}] [expr {$y - 0.82}] [expr {$crep_left + 1.5}] [expr {$y + 0.82}]
 
-    foreach net {vcc pg ya vb2} {
+    foreach net {vcc pg ya vb2 nd} {
         lassign [dict get $buses $net] y1 y2
         set left [expr {$net in {vcc vb2} ? 0.8 : $x0 + 1.2}]
         set right [expr {$ntap_right - 0.3}]
@@ -612,7 +740,7 @@ proc layout::bias_draw {} {
             }
         }
         set bus [rect metal3 $left $y1 $right $y2]
-        if {$net in {pg ya}} {
+        if {$net in {pg ya nd}} {
             dict set nets $net $bus
         }
     }
@@ -656,7 +784,7 @@ proc layout::bias_draw {} {
     foreach net $channel_nets {
         set ends [dict get $reach $net]
         set track [bias_horizontal metal3 [dict get $channel_y $net] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
-        if {$net in {nb t xb}} {
+        if {$net in {ng nb t xb}} {
             dict set nets $net $track
         }
     }

@@ -30,8 +30,10 @@ over its implants and wells. The wiring procedures take either Magic's or the ki
 | `npn_array prefix x y columns rows ?join? ?pitch?` | list of rows as `npn_row` returns them |
 | `npn_tie rows` | ptap ring over the array's outer substrate ring, as `tap_ring` returns it |
 | `pmos name x y w l ?ng? ?orient?` | `G` (Metal1), `D`, `S` (Metal2 bars), strips `D0`, `S1`, `D2` ..., `well`, `outline` |
+| `nmos name x y w l ?ng? ?orient?` | as `pmos`, without `well` |
 | `resistor kind name x y w l ?orient?` | `P` (top end), `M` (bottom end), both on Metal2, `outline` |
 | `resistor_chain kind name x y w l pieces ?orient?` | `P`, `M`, `outline` of a series chain |
+| `resistor_snake kind name x y w l fingers ?orient?` | `P`, `M` (both at the bottom), `outline` of one folded rsil body |
 | `cmim name x y w l ?orient?` | `top` (TopMetal1), `bottom` (Metal5), `outline` |
 | `cmim_bank name x y w l columns rows ?bridge?` | `units`, `top`, `bottom`, `outline` of units in parallel |
 | `tap_ring kind x1 y1 x2 y2 ?width?` | `bottom`, `top`, `left`, `right` (Metal1), `outline` |
@@ -70,6 +72,7 @@ Footprints are the `outline` boxes, width by height in micrometres.
 | npn13G2 | 6.70 x 7.11 | pitch 5.8 by 6.21 in arrays |
 | sg13_lv_pmos w=10 l=1 ng=1 | 2.30 x 10.96 | pitch 1.9 in a row |
 | sg13_lv_pmos w=20 l=1 ng=2 | 3.68 x 10.96 | |
+| sg13_lv_nmos w=5 l=2 ng=1 | 2.68 x 5.96 | pitch 2.9 in a row |
 | rsil 6 x 0.5 | 6.40 x 1.60 | |
 | rsil 0.86 x 0.5 | 1.26 x 1.60 | |
 | rsil 0.5 x 77 | 0.95 x 78.10 | straight, or 2.65 x 39.60 as two pieces |
@@ -93,7 +96,7 @@ ptap ring with contacts on the array's outermost substrate ring, which passes th
 ptap ring must keep its Activ 0.05 um outside the outline, and one that covers the outline in part
 fails npnG2.c.
 
-### PMOS
+### MOS
 
 The generator's `w` is the width of one finger, so `pmos` takes the SPICE `w` (total) and `ng`
 and draws `ng` fingers of `w/ng`. Magic extracts each finger as its own device and LVS merges them,
@@ -103,6 +106,11 @@ are joined on a Metal2 bar below the device and sources on a Metal2 bar above th
 device's own NWell reaches 0.31 um past its Activ, and the body is tied by an `ntap` ring, whose
 NWell reaches 0.31 um past the ring. Rings of 0.3 um to 1 um pass, since a Magic ntap has no
 nBuLay. A ptap must stay 0.24 um clear of the NWell (NW.f).
+
+`nmos` draws sg13_lv_nmos from the same generator with the same strips and bars. Its body is the
+substrate, so its `outline` is taken over the diffusion, the gate contact and the bars, and a
+`ptap` ring round the group ties the body to Metal1. Units placed 0.22 um apart in Activ keep their
+strips and bars 0.32 um apart on Metal2.
 
 ### Resistors
 
@@ -124,6 +132,14 @@ Magic's own snake option is not used, because both of its ends extract as one no
 bent by the kit's KLayout PCell (rppd and rhigh have bends) passes only if the schematic carries
 the PCell's `l` and `b`: the PCell rhigh with l=23 and b=4 is reported as L=119.72 against a
 schematic l=115 with b=0.
+
+The reference `r1` of `ppa_bias` is drawn with `resistor_snake` instead, as one rsil body folded
+into an even number of fingers 0.18 um apart, with no contact inside it. Each head is widened to
+two columns of six contacts under a Metal2 pad, which extracts at about 2 Ω against 24 Ω for a
+single contact and via. The fingers are cut so that the kit's model, which counts a bend as two
+corner squares of (w + 0.01) / 1.85 and the gap, gives the schematic's `l` with `b=0`. Magic
+extracts the body's whole area over `w`, so it reports about 0.45 w more for each bend (r1 of
+173.33 um in four fingers is reported as 174.68 um), which LVS accepts.
 
 ### Resistor implants
 
@@ -161,7 +177,8 @@ label uses a port's name.
 | `xxbias_pg`, `xxbias_qr_e1` ... | a wire of the bias cell's net |
 
 `ppa_bias.tcl` returns one wire of each inner net under the key `nets`, beside its ports: `pg`, `xb`,
-`r1`, `nb`, `ya`, `x`, `y`, `hc`, `t`, `sc` and the replica emitters `qr_e1` and `qr_e2`. The top cell
+`r1`, `nb`, `ya`, `x`, `y`, `hc`, `t`, `sc`, the sink mirror's `nd`, `ne` and `ng`, and the replica
+emitters `qr_e1` and `qr_e2`. The top cell
 labels them `xxbias_<net>`, the flat name that the net takes under the schematic's instance `Xxbias`,
 so that `v(xdut.xxbias.pg)` reaches `xxbias_pg`. Not every tool attaches a label in a parent to a
 child's metal, so `net_label` paints a patch of the same metal inside the shape under each label.
