@@ -8,10 +8,14 @@ namespace eval rocsa::verify {
     variable bench_nets {inp inn outp outn vcc 0}
     variable terminated {inp inn outp outn}
 
+    variable extracted build/signoff/ppa5g/netlists/ppa5g.spice
+
     variable gain_limit 1.5
     variable op1db_limit 2.0
+    variable bias_limit 0.020
     variable pending signoff/pending
     variable op1db_row rocsa:predict:op1db
+    variable bias_row rocsa:extracted-bias
     variable header {corner figure value}
     variable columns {corner item predicted simulated difference}
 }
@@ -129,12 +133,7 @@ proc rocsa::verify::judge_op1db {predicted simulated pending_text {limit ""}} {
         set limit $op1db_limit
     }
     set verdict [judge_gain $predicted $simulated $limit]
-    set listed 0
-    foreach line [split $pending_text \n] {
-        if {[lindex [regexp -inline {^\S+} $line] 0] eq $op1db_row} {
-            set listed 1
-        }
-    }
+    set listed [pending_listed $pending_text $op1db_row]
     if {$verdict eq "met" && $listed} {
         rocsa::fail "OP1dB prediction is met, so $op1db_row must come off the pending list"
     }
@@ -142,6 +141,65 @@ proc rocsa::verify::judge_op1db {predicted simulated pending_text {limit ""}} {
         rocsa::fail "OP1dB prediction misses by more than $limit dB and $op1db_row is not on the pending list"
     }
     return $verdict
+}
+
+proc rocsa::verify::pending_listed {pending_text row} {
+    foreach line [split $pending_text \n] {
+        if {[lindex [regexp -inline {^\S+} $line] 0] eq $row} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the bias nodes after extraction against the schematic's: "met" within the limit, "miss"
+# past it; a miss must stand on the pending list and a met figure must not
+proc rocsa::verify::judge_bias {difference pending_text {limit ""}} {
+    variable bias_limit
+    variable bias_row
+    if {$limit eq ""} {
+        set limit $bias_limit
+    }
+    if {![rocsa::decimal $difference]} {
+        rocsa::fail "the bias node difference '$difference' is not a number"
+    }
+    set verdict [expr {abs($difference) <= $limit ? "met" : "miss"}]
+    set listed [pending_listed $pending_text $bias_row]
+    if {$verdict eq "met" && $listed} {
+        rocsa::fail "the extracted bias nodes are within [format %.0f [expr {1e3 * $limit}]] mV and $bias_row is still on the pending list"
+    }
+    if {$verdict eq "miss" && !$listed} {
+        rocsa::fail [format "an extracted bias node is %.1f mV from the schematic, past %.0f mV, and %s is not on the pending list" \
+            [expr {1e3 * $difference}] [expr {1e3 * $limit}] $bias_row]
+    }
+    return $verdict
+}
+
+# bias nodes are the input and cascode bases and the bias cell's own nets
+proc rocsa::verify::bias_node {node} {
+    return [expr {$node in {vb1 vb2} || [string match xbias.* $node]}]
+}
+
+# the largest difference of extracted minus schematic, over every row or over the bias nodes
+proc rocsa::verify::largest {rows {bias_only 0}} {
+    set best ""
+    foreach row $rows {
+        set node [dict get $row node]
+        if {$bias_only && ![bias_node $node]} {
+            continue
+        }
+        set difference [dict get $row difference]
+        if {![rocsa::decimal $difference]} {
+            rocsa::fail "garbled difference '$difference' at node $node"
+        }
+        if {$best eq "" || abs($difference) > abs([dict get $best difference])} {
+            set best $row
+        }
+    }
+    if {$best eq ""} {
+        rocsa::fail "no node to compare between the extracted and the schematic netlist"
+    }
+    return $best
 }
 
 # netlist mapping
@@ -418,6 +476,38 @@ proc rocsa::verify::op_result {job} {
     return $result
 }
 
+# an extracted netlist is flat: the bias cell's nets carry the labels xxbias_NET in the top cell
+proc rocsa::verify::extracted_probes {netlist nodes} {
+    variable cell
+    if {![file isfile $netlist]} {
+        rocsa::fail "extracted netlist missing: $netlist (the sign-off run writes it)"
+    }
+    set text [rocsa::read_text $netlist]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+        rocsa::fail "$netlist: no subcircuit $cell"
+    }
+    set probes {}
+    foreach name $nodes {
+        set net [string tolower [regsub {^xbias\.} $name xxbias_]]
+        if {![regexp -nocase "(^|\\s)[string map {. \\.} $net](\\s|\$)" $text]} {
+            rocsa::fail "$netlist: no net $net (for node $name)"
+        }
+        set vector [regsub -all {[^a-z0-9_]} [string tolower node:$name] _]
+        lappend probes [list node:$name $vector v(xdut.$net)]
+    }
+    return $probes
+}
+
+proc rocsa::verify::extracted_job {netlist corner nodes} {
+    if {[llength $nodes] == 0} {
+        rocsa::fail "no node to compare at [dict get $corner name]"
+    }
+    set probes [extracted_probes $netlist $nodes]
+    set folder [rocsa::run_folder verify_extracted_[dict get $corner name]]
+    rocsa::write_text [file join $folder op.spice] [deck $corner [file normalize $netlist] $probes]
+    return [dict create folder $folder run [list $folder op.spice] probes $probes]
+}
+
 proc rocsa::verify::operating_point {netlist corner nodes hbts {folder_name ""}} {
     set job [op_job $netlist $corner $nodes $hbts $folder_name]
     rocsa::run_pool [list [dict get $job run]]
@@ -486,8 +576,12 @@ proc rocsa::verify::main {args} {
     variable op1db_limit
     variable op1db_row
     variable pending
+    variable extracted
+    variable bias_limit
+    variable bias_row
     set prediction_path [rocsa::path $prediction]
     set netlist_path [rocsa::path $netlist]
+    set extracted_path [rocsa::path $extracted]
     while {[llength $args] > 0} {
         set args [lassign $args option]
         switch -- $option {
@@ -497,8 +591,11 @@ proc rocsa::verify::main {args} {
             --netlist {
                 set netlist_path [rocsa::option_value args --netlist "a path"]
             }
+            --extracted {
+                set extracted_path [rocsa::option_value args --extracted "a path"]
+            }
             default {
-                rocsa::fail "unknown option '$option' (usage: rocsa verify ?--prediction PATH? ?--netlist PATH?)"
+                rocsa::fail "unknown option '$option' (usage: rocsa verify ?--prediction PATH? ?--netlist PATH? ?--extracted PATH?)"
             }
         }
     }
@@ -528,17 +625,23 @@ proc rocsa::verify::main {args} {
         lassign [wanted [dict get $predicted [dict get $corner name]]] nodes hbts
         lappend jobs [op_job $netlist_path $corner $nodes $hbts]
     }
-
     if {![dict exists $predicted typical op1db_dbm]} {
         rocsa::fail "$prediction_path: no typical op1db_dbm"
     }
+    set extracted_jobs {}
+    foreach corner $corners {
+        lassign [wanted [dict get $predicted [dict get $corner name]]] nodes hbts
+        lappend extracted_jobs [extracted_job $extracted_path $corner $nodes]
+    }
+
     set pending_text [rocsa::read_text [rocsa::path $pending]]
 
     set typical [rocsa::limits::corner $limits typical]
     set benches [list \
         sparam [rocsa::benches::job sparam $netlist_path $typical verify_sparam_typical] \
         p1db [rocsa::benches::job p1db $netlist_path $typical verify_p1db_typical]]
-    rocsa::run_pool [concat [lmap {name job} $benches {dict get $job run}] [lmap job $jobs {dict get $job run}]]
+    rocsa::run_pool [concat [lmap {name job} $benches {dict get $job run}] [lmap job $jobs {dict get $job run}] \
+        [lmap job $extracted_jobs {dict get $job run}]]
     set gain [dict get [rocsa::benches::job_result [dict get $benches sparam]] gain_db]
     set op1db [dict get [rocsa::benches::job_result [dict get $benches p1db]] op1db_dbm]
 
@@ -558,6 +661,43 @@ proc rocsa::verify::main {args} {
         puts ""
     }
     puts "wrote [rocsa::write_text [rocsa::path $table] [format_table $rows]]"
+
+    # every budget node, extracted against schematic
+    set compared {}
+    foreach corner $corners job $jobs extracted_job $extracted_jobs {
+        set schematic [op_result $job]
+        dict for {figure value} [op_result $extracted_job] {
+            set node [string range $figure 5 end]
+            lappend compared [dict create corner [dict get $corner name] node $node \
+                schematic [dict get $schematic $figure] extracted $value \
+                difference [expr {$value - [dict get $schematic $figure]}]]
+        }
+    }
+    puts "bias nodes after extraction (extracted minus schematic, mV)"
+    puts [format "  %-16s %s" node [join [lmap name $names {format %10s $name}] ""]]
+    foreach node [lsort -unique [lmap row $compared {dict get $row node}]] {
+        set line [format "  %-16s" $node]
+        foreach name $names {
+            foreach row $compared {
+                if {[dict get $row corner] eq $name && [dict get $row node] eq $node} {
+                    append line [format " %9.1f" [expr {1e3 * [dict get $row difference]}]]
+                }
+            }
+        }
+        puts $line
+    }
+    set every [largest $compared]
+    set bias [largest $compared 1]
+    puts [format "largest difference of every budget node: %.1f mV at %s, %s" \
+        [expr {1e3 * [dict get $every difference]}] [dict get $every node] [dict get $every corner]]
+    puts [format "largest difference of a bias node: %.1f mV at %s, %s" \
+        [expr {1e3 * [dict get $bias difference]}] [dict get $bias node] [dict get $bias corner]]
+    set bias_verdict [judge_bias [dict get $bias difference] $pending_text]
+    if {$bias_verdict eq "met"} {
+        puts "bias node verdict: met, within [format %.0f [expr {1e3 * $bias_limit}]] mV"
+    } else {
+        puts "bias node verdict: miss, past [format %.0f [expr {1e3 * $bias_limit}]] mV, listed as $bias_row on the pending list"
+    }
 
     set predicted_op1db [dict get $predicted typical op1db_dbm]
     puts [format "OP1dB at typical: predicted %s dBm, ngspice %.2f dBm, difference %.2f dB" \

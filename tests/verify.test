@@ -180,6 +180,91 @@ test map-real {the input and bias core groups of the schematic map to their unit
     list [rocsa::verify::hbt_unit $real_netlist qin_p] [rocsa::verify::hbt_unit $real_netlist xbias.qb]
 } -result {{unit xqin_p_1 c xdut.mid_p b xdut.b_p e xdut.qin_p_e1} {unit xqb_1 c xdut.xxbias.xb b xdut.xxbias.nb e xdut.xxbias.r1}}
 
+# a flat copy of the schematic with the bias cell's nets named as the extraction labels them
+# (xxbias_NET), and optionally one line changed, as a stand-in for an extracted netlist
+proc flat_netlist {name {pattern ""} {replacement ""}} {
+    set lines [split [rocsa::read_text $::real_netlist] \n]
+    set top {}
+    set bias {}
+    set inside ""
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
+            set inside [string tolower $cell]
+        }
+        if {$inside eq "ppa5g" && ![regexp -nocase {^(xxbias\s|\.ends)} $line]} {
+            lappend top $line
+        } elseif {$inside eq "ppa_bias" && [regexp {^X(\S+)\s+(.*)$} $line -> device rest]} {
+            set words [regexp -all -inline {\S+} $rest]
+            set params [lsearch -all -inline $words *=*]
+            set others [lsearch -all -inline -not $words *=*]
+            set nets [lmap net [lrange $others 0 end-1] {
+                expr {$net in {vcc gnd vb1 vb2} ? $net : "xxbias_$net"}
+            }]
+            lappend bias [join [concat [list Xxb_$device] $nets [list [lindex $others end]] $params]]
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside ""
+        }
+    }
+    set text [join [concat [list "* flat stand-in for an extraction"] $top $bias [list .ends]] \n]\n
+    if {$pattern ne "" && ![regsub -line $pattern $text $replacement text]} {
+        error "no line matches $pattern"
+    }
+    set path [file join [scratch flat_$name] ppa5g.spice]
+    rocsa::write_text $path $text
+    return $path
+}
+
+# extracted against schematic
+
+set bias_listed "ppa5g:spec:gain                          a row of another check\nrocsa:extracted-bias                     the bias nodes move\n"
+
+test bias-inside {19.9 mV and exactly 20 mV either way are met} -body {
+    lmap difference {0.0199 -0.0199 0.020 -0.020} {rocsa::verify::judge_bias $difference $unlisted}
+} -result {met met met met}
+
+test bias-past {20.1 mV either way is a miss that the pending list holds} -body {
+    lmap difference {0.0201 -0.0201} {rocsa::verify::judge_bias $difference $bias_listed}
+} -result {miss miss}
+
+test bias-unlisted {a miss that the pending list does not hold fails, and a met figure that it holds fails} -body {
+    list [error_of {rocsa::verify::judge_bias -0.0201 $unlisted}] [error_of {rocsa::verify::judge_bias 0.005 $bias_listed}]
+} -result {{an extracted bias node is -20.1 mV from the schematic, past 20 mV, and rocsa:extracted-bias is not on the pending list} {the extracted bias nodes are within 20 mV and rocsa:extracted-bias is still on the pending list}}
+
+test bias-word {a difference that is a word or NaN fails} -body {
+    list [error_of {rocsa::verify::judge_bias twenty $unlisted}] [error_of {rocsa::verify::judge_bias NaN $unlisted}]
+} -result {{the bias node difference 'twenty' is not a number} {the bias node difference 'NaN' is not a number}}
+
+proc compared {node difference} {
+    return [dict create corner typical node $node schematic 1.0 extracted [expr {1.0 + $difference}] difference $difference]
+}
+
+test bias-largest {the largest difference is found in both orders and either sign, and the bias nodes alone leave out the driver's} -body {
+    set a [compared vb2 -0.030]
+    set b [compared xbias.t 0.020]
+    set c [compared c_p 0.050]
+    list [dict get [rocsa::verify::largest [list $a $b]] node] [dict get [rocsa::verify::largest [list $b $a]] node] \
+        [dict get [rocsa::verify::largest [list $c $a $b]] node] [dict get [rocsa::verify::largest [list $c $b $a] 1] node]
+} -result {vb2 vb2 c_p vb2}
+
+test bias-largest-garbled {no rows, or a row whose difference is not a number, fails} -body {
+    list [error_of {rocsa::verify::largest {} 1}] [error_of {rocsa::verify::largest [list [compared c_p 0.05]] 1}] \
+        [error_of {rocsa::verify::largest [list [dict replace [compared vb1 0.0] difference nan]]}]
+} -result {{no node to compare between the extracted and the schematic netlist} {no node to compare between the extracted and the schematic netlist} {garbled difference 'nan' at node vb1}}
+
+test extracted-probes {a bias node maps to its label in the flat top cell, a driver node to itself} -body {
+    lmap probe [rocsa::verify::extracted_probes [flat_netlist probes] {vb2 xbias.pg mid_p}] {lindex $probe 2}
+} -result {v(xdut.vb2) v(xdut.xxbias_pg) v(xdut.mid_p)}
+
+test extracted-garbled {a missing extracted netlist, one without the top cell and one without a node fail} -body {
+    set folder [scratch extracted_garbled]
+    rocsa::write_text [file join $folder other.spice] ".subckt other a b\nR1 a b 1k\n.ends\n"
+    list [outcome {rocsa::verify::extracted_probes [file join $folder none.spice] {vb2}}] \
+        [error_of {rocsa::verify::extracted_probes [file join $folder other.spice] {vb2}}] \
+        [error_of {rocsa::verify::extracted_probes [flat_netlist unlabelled {^Xxb_mp4_1 .*$} {}] {xbias.q9}}]
+} -result [list fails "[file join [file join $scratch_root extracted_garbled] other.spice]: no subcircuit ppa5g" \
+    "[file join [file join $scratch_root flat_unlabelled] ppa5g.spice]: no net xxbias_q9 (for node xbias.q9)"]
+
 # operating point
 
 # a second deck, with its nets typed in, for the same operating point
@@ -255,7 +340,7 @@ test op-no-ngspice {without ngspice the operating point fails} -body {
 
 test command-unknown-option {an unknown option fails with the usage} -body {
     error_of {rocsa::verify::main --corner typical}
-} -result {unknown option '--corner' (usage: rocsa verify ?--prediction PATH? ?--netlist PATH?)}
+} -result {unknown option '--corner' (usage: rocsa verify ?--prediction PATH? ?--netlist PATH? ?--extracted PATH?)}
 
 test command-missing-prediction {a missing prediction fails} -body {
     error_of {rocsa::verify::main --prediction [case absent.tsv]}
@@ -296,9 +381,17 @@ proc shifted {name offset {op1db_offset 0}} {
     return $path
 }
 
-proc verify_in {tree prediction {environment {}}} {
-    return [rocsa_in $tree $environment verify --prediction $prediction --netlist $::real_netlist]
+proc verify_in {tree prediction {environment {}} {extracted ""}} {
+    if {$extracted eq ""} {
+        set extracted $::flat
+    }
+    return [rocsa_in $tree $environment verify --prediction $prediction --netlist $::real_netlist --extracted $extracted]
 }
+
+# the flattened schematic reads as an extraction with no shift; a 10 % longer r1 lowers the core
+# current and every bias node that follows it
+set flat [flat_netlist command]
+set longer_r1 [flat_netlist longer_r1 {^(Xxb_r1 \S+ \S+ \S+ rsil w=\S+ l=)([0-9.]+)u} "\\1[format %.2f [expr {1.1 * [dict get [rocsa::sizing::load [rocsa::path design ppa5g sizing.tcl]] reference l]}]]u"]
 
 proc pending_tree {name pending} {
     set tree [tree_copy $name]
@@ -318,16 +411,20 @@ test command-met {1.4 dB above ngspice is met and OP1dB 1.9 dB above too; the ta
         [regexp -line {^OP1dB at typical: predicted \S+ dBm, ngspice \S+ dBm, difference 1\.90 dB$} [dict get $run stdout]] \
         [regexp -line {^OP1dB verdict: met} [dict get $run stdout]] \
         [regexp -line {^# rows 32$} $table] \
-        [expr {$vb1 eq [format %.4f [dict get $point node:vb1]]}]
-} -result {0 1 1 1 1 1 1}
+        [expr {$vb1 eq [format %.4f [dict get $point node:vb1]]}] \
+        [regexp -line {^largest difference of a bias node: -?0\.0 mV at \S+, \S+$} [dict get $run stdout]] \
+        [regexp -line {^bias node verdict: met, within 20 mV$} [dict get $run stdout]]
+} -result {0 1 1 1 1 1 1 1 1}
 
 # one run holds both misses: the OP1dB verdict is printed before the gain verdict fails
-test command-miss {1.6 dB below ngspice is a gain miss that exits non-zero with both figures, after an OP1dB miss 2.1 dB below that the pending list holds} -body {
-    set tree [pending_tree miss $listed]
-    set run [verify_in $tree [shifted miss -1.6 -2.1]]
+test command-miss {1.6 dB below ngspice is a gain miss that exits non-zero with both figures, after an OP1dB miss 2.1 dB below and a bias node miss that the pending list holds} -body {
+    set tree [pending_tree miss "$listed$bias_listed"]
+    set run [verify_in $tree [shifted miss -1.6 -2.1] {} $longer_r1]
     list [dict get $run status] [string trim [dict get $run stderr]] \
-        [regexp -line {^OP1dB verdict: miss, more than 2.0 dB apart, listed as rocsa:predict:op1db on the pending list$} [dict get $run stdout]]
-} -result [list 1 [format "rocsa verify: gain at typical: predicted %.3f dB, ngspice %.2f dB, difference -1.60 dB, more than 1.5 dB apart" [expr {$gain - 1.6}] $gain] 1]
+        [regexp -line {^OP1dB verdict: miss, more than 2.0 dB apart, listed as rocsa:predict:op1db on the pending list$} [dict get $run stdout]] \
+        [regexp -line {^largest difference of a bias node: -[0-9.]+ mV at \S+, \S+$} [dict get $run stdout]] \
+        [regexp -line {^bias node verdict: miss, past 20 mV, listed as rocsa:extracted-bias on the pending list$} [dict get $run stdout]]
+} -result [list 1 [format "rocsa verify: gain at typical: predicted %.3f dB, ngspice %.2f dB, difference -1.60 dB, more than 1.5 dB apart" [expr {$gain - 1.6}] $gain] 1 1 1]
 
 test command-no-figure {an ngspice that prints no figure fails the command, naming the run folder} -body {
     set tree [tree_copy silent]
