@@ -47,13 +47,34 @@ current density of the input devices. An emitter follower copies the replica's c
 onto ``vb1``, which feeds the replica base through ``rrb`` and the input bases through the
 termination resistors. The loop is compensated at the replica collector by 5.4 pF in series
 with about 190 ohm (``crep``, ``rz``). ``vb1`` has 2.7 pF to gnd, which makes the common-mode
-input resistive at RF.
+input resistive at RF. The follower sits inside the replica loop, so its sink current sets only
+the follower's own VBE and not ``vb1``.
 
 The cascode base ``vb2`` is a shunt regulator. A PMOS mirror sources eight times the core
-current into ``vb2``, an rppd resistor ``r2`` carries a current set by ``qi5`` from ``vb2`` to the
-base of the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across ``r2``, 1.75 V at
-typical. The shunt's reserve at rest is 93 uA at slow_hot in the sizer's budget, less than the
-cascode base current at the OP1dB drive (design review finding D4).
+current into ``vb2``, an rppd resistor ``r2`` carries a sink current from ``vb2`` to the base of
+the shunt device ``qs``, and ``vb2`` settles at VBE plus the drop across ``r2``, 1.65 V at
+typical. The mirror's current is shared between ``r2`` and ``qs``, so an error in the sink current
+moves ``vb2`` by that fraction of the drop across ``r2`` but leaves the supply current alone.
+The shunt's reserve at rest is 96 uA at slow_hot in the sizer's budget, less than the cascode
+base current at the OP1dB drive (design review finding D4).
+
+Both sinks are sg13_lv_nmos mirrors. A PMOS leg ``mp5`` of two mirror units on ``pg`` carries
+twice the core current through a drop element, one diode-connected npn13G2 ``qd3`` and an rppd
+resistor ``rnd`` in series, into the diode-connected NMOS ``mn0`` (two units) at node ``ng``. The
+follower's sink ``mn1`` (two units) and the ``r2`` sink ``mn2`` (four units) copy it, so the sink
+currents are the reference's, set by ``r1``. Every NMOS unit is 5 um wide and 4 um long, with its
+body on the substrate. The drop element holds the drain of ``mp5`` within 1.5 V of its well at
+VCC + 5 % (2.625 V). With the 4 um NMOS, whose gate voltage is 0.58 to 0.69 V, ``qd3`` alone
+leaves ``mp5`` at 1.185 V with the fast models at 80 C, inside the 1.3 V that the budget allows,
+so ``rnd`` stays at its shortest (0.5 um). The NMOS drains sit at ``vb1`` and at the base of
+``qs``, both near one VBE, so every NMOS terminal pair stays below about 0.9 V.
+
+The sinks' drains sit about 0.2 to 0.3 V above the diode's, so through the NMOS output
+conductance they carry 1 to 3.4 % more than ``mn0`` before any mismatch. ``r2`` is solved on the
+current that the budget computes, so this part only moves ``vb2`` across the corners. A 3 %
+change of ``mn2`` moves ``vb2`` by about 32 mV, and the supply current by a few microamps. In the
+zero-current state ``mp5`` and the NMOS carry nothing, and ``mp5`` sees up to about 2.1 V from
+drain to well until the core starts (design review finding N4).
 
 Device characterisation
 -----------------------
@@ -118,6 +139,16 @@ collector cannot fall below the cascode emitter plus 0.2 V. The peak VCE of the 
 cascode devices come from that period through the cascode relation of the lecture, and OIP3
 from the degenerated exponential, whose third-order term vanishes at a loop gain of 0.5.
 
+The NMOS unit length is the shortest of 1, 1.5, 2, 3, 4 and 5 um whose sinks hold their error
+against ``mn0`` within 5 % in every budget case. The error is the part from the drain voltages,
+read from the kit probe's NMOS mirror at the sink's and the diode's drain voltage, plus 3 sigma of
+mismatch. The mismatch part uses the kit's threshold and mobility parameters (3.9 mV and 0.5 %
+for a gate area of 1 um^2, each over the root of the gate area of the sink and of the diode)
+and the diode's gm/I from the probe at the unit current. At 4 um the worst case is fast_cold
+with 4.9 % (3.4 % systematic, gm/I 5.6 per V). ``rnd`` is solved so that the largest drain-to-well
+voltage of ``mp5`` at 105 % of any case's supply is 10 mV inside 1.5 V less the MOS row's
+margin, and stays at its shortest when that voltage is already inside.
+
 The current is not a lever. For every setting the reference ``r1`` is solved so that the case
 that draws the most, with a mismatch allowance of 3 sigma (16.1 % for the two-unit replica, from
 the 300-sample study of design review finding D3), sits 0.2 mA below the 20 mA row. ``r2`` is
@@ -133,25 +164,33 @@ that density. The levers are then moved in this order until every row clears its
 3. the cascode base, from 1.75 V down to 1.55 V, for OP1dB and peak VCE;
 4. the collector load, from 130 ohm up to 170 ohm.
 
-The run of this commit moves the input units from 8 to 20 (16 falls short of the gain margin at
-slow_hot) and needs no other lever. Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
+The budget keeps a margin of 1.5 dB on OP1dB and 1 dB on the gain. OP1dB after extraction lay
+about 1 dB below the budget's at typical and fast_cold in the sign-off run at commit a0694fb
+(3.82 and 3.44 dBm against 4.70 and 4.47 dBm), which left 0.44 dB of the row at fast_cold, so
+the OP1dB margin was raised from 1.0 dB. The run of this commit moves the input units from 8 to
+20 (16 falls short of the gain margin at slow_hot) and then the cascode base from 1.75 V to
+1.65 V for OP1dB at fast_cold, whose NMOS sinks raise ``vb2`` through their output conductance.
+Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
 
-=================  ========  ========  =========  ==============
-figure             typical   slow_hot  fast_cold  bar
-=================  ========  ========  =========  ==============
-gain (dB)          12.92     11.24     15.20      at least 11.0
-OP1dB (dBm)        4.24      4.37      4.14       at least 4.0
-OIP3 (dBm)         17.22     16.82     17.39      at least 14.0
-icc (mA)           14.37     12.88     16.12      see below
-peak VCE (V)       0.96      0.95      0.97       at most 1.3
-lv MOS at rest (V) 0.91      1.00      0.79       at most 1.3
-mu, differential   1.99      1.81      2.14       at least 1.101
-mu, common mode    1.27      1.32      1.25       at least 1.101
-=================  ========  ========  =========  ==============
+==================  ========  ========  =========  ==============
+figure              typical   slow_hot  fast_cold  bar
+==================  ========  ========  =========  ==============
+gain (dB)           12.90     11.21     15.18      at least 11.0
+OP1dB (dBm)         5.12      5.24      4.95       at least 4.5
+OIP3 (dBm)          17.21     16.82     17.37      at least 14.0
+icc (mA)            14.37     12.89     16.12      see below
+peak VCE (V)        0.87      0.86      0.89       at most 1.3
+lv MOS at rest (V)  1.05      1.05      1.04       at most 1.3
+lv MOS at 105 % (V) 1.17      1.17      1.17       at most 1.3
+mu, differential    1.99      1.81      2.14       at least 1.101
+mu, common mode     1.27      1.32      1.26       at least 1.101
+sink error (%)      3.2       2.2       4.9        at most 5
+==================  ========  ========  =========  ==============
 
 The most current is drawn with the fast models at 80 C, 17.03 mA, or 19.78 mA with the
-allowance. The peak VCE is the input device's, 0.96 V at typical, against 0.67 V for the
-cascode.
+allowance. The lv MOS at 105 % of the supply is largest with the fast models at 80 C (1.185 V).
+The peak VCE is the input device's, 0.87 V at typical, against 0.72 V for the cascode. The
+budget also prints each lv MOS group's VGS, VDS and largest terminal pair at every corner.
 
 ``rocsa verify`` holds the prediction against ngspice on the schematic. The budget's operating
 point is within 1 % of ngspice's supply current with the fast models at 80 C, and within 20 mV
@@ -211,11 +250,11 @@ as ``xxbias_pg`` and so on), so the benches also run under a layout fault.
 
 The bias of the driver settles slowly under drive. At the 1 dB drive the saturated cascodes
 draw base current that the ``vb2`` regulator cannot supply, so ``vb2`` falls from 1.75 V to about
-1.44 V (typical, schematic) with a time constant near 10 ns, and the units' self-heating
+1.44 V (typical, schematic, at commit a9b22f8) with a time constant near 10 ns, and the units' self-heating
 follows. The compression curve also has a shelf near 1 dB: between -7.5 and -6 dBm the
 compression rises by only 0.1 dB per dB of drive, so a small error in the gain moves the 1 dB
 point by about ten times as much. The settling time and the step were chosen from the runs of
-the p1db bench below (schematic, typical):
+the p1db bench below (schematic, typical, at commit a9b22f8):
 
 ========  ================  ===========
 settling  points a period   OP1dB (dBm)
@@ -259,6 +298,29 @@ above them (a series capacitor).
 
 Figures
 -------
+
+The sign-off run at commit 32d6443 (``make test`` on a clean clone, SIGNOFF OPEN with only the
+startup row open) is the first with the NMOS sinks, the folded ``r1`` and the replica's Metal2
+emitter straps. Its figures on the extracted netlists:
+
+============  ==========  ==========  ==========  ==========  =========  ==========  ==========
+corner        icc (mA)    gain (dB)   OP1dB       OIP3        IM3 slope  peak VCE    lv MOS max
+============  ==========  ==========  ==========  ==========  =========  ==========  ==========
+typical       14.37       12.81       +4.09 dBm   14.75 dBm   2.98       0.97 V      1.04 V
+slow_hot      12.83       11.11       +4.49 dBm   13.89 dBm   2.96       0.99 V      1.14 V
+fast_cold     16.15       14.96       +3.81 dBm   15.28 dBm   2.97       0.96 V      1.04 V
+============  ==========  ==========  ==========  ==========  =========  ==========  ==========
+
+With the fast models at 80 C the supply current is 17.08 mA, and the largest of 30 mismatch
+samples there is 18.61 mA. The least gain of 30 mismatch samples is 12.23 dB at typical and
+10.49 dB at slow_hot. mu is at least 1.53 in differential and 1.34 in common mode. The
+extracted supply current now equals the schematic's at typical (14.37 mA), where the run at
+commit 9ff3a24 read 3 % low because of the wiring in series with ``r1`` (design review finding
+E5). ``rocsa verify`` in the same run puts every bias node of the extracted netlist within 9.0 mV
+of the schematic's (largest at ``vb2``, fast_cold), while the collector ``c_p`` sits 47 to 56 mV
+lower. The supply current agrees with the schematic's within 0.1 % at typical, so that shift
+lies in the extracted load path rather than in the current; it was not traced further
+(finding E6). OP1dB on the schematic at typical is +5.79 dBm against the budget's +5.12 dBm.
 
 ``rocsa verify`` at commit 9ff3a24 runs the sparam bench on the schematic at typical: 12.88 dB
 against the predicted 12.92 dB. Its operating points at every corner lie within 3 mV of the
@@ -317,3 +379,22 @@ cell's replica returns its emitter resistors on a Metal5 bar that is the cell's 
 that the replica and the input units stand within about 1.2 mV of each other (design review
 finding E1). Each row of cascode bases has a Metal2 strap, ``vb2`` is labelled at the bases,
 and ``vb1`` is fed at the middle of the wire between the two terminations (findings E2, E3).
+
+In the bias cell the NMOS sinks stand right of ``r1`` in a ptap ring of their own, two rows of
+four units with no dummies. The lower row reads ``mn2 mn1 mn0 mn2`` and the upper row the same
+reversed, so the centroids of ``mn0``, ``mn1`` and ``mn2`` all lie at the middle of the block. Their
+drains join Metal3 buses across each row and rise on Metal4 to the channel above the delta-VBE
+array, where ``ng`` has a track of its own. The two ``mp5`` units sit in the PMOS mirror row, whose
+order places them symmetrically about ``mp1``, and drive a sixth bus (``nd``) across the row. ``qd3``
+and ``rnd`` stand between ``rstart`` and ``r1`` at the height of the upper branch row, and the tie
+ring of ``qd3`` returns to ground through the channel's gnd track. The delta-VBE array now holds
+only ``qa`` and ``qb``, three rows of six units with a dummy at each end.
+
+The reference resistor ``r1`` is one rsil body folded into four fingers, with both heads at the
+bottom and no contact inside it. The emitter tracks of ``qb`` run on to a 1.6 um Metal4 column
+that stands on one head, and the other head returns on Metal5 to the ground track right over
+each ``qa`` emitter, so that no other current of the cell flows in its ground. The extracted
+netlist puts about 4 ohm between the ``qb`` emitters and the body and about 7 ohm between the
+body and ``qa``, in place of about 250 ohm with the earlier four strips joined on metal. With
+the sizing of commit 0811f2f, ``vb2`` of the extracted netlist lies within 5 mV of the
+schematic's at typical, slow_hot and fast_cold.

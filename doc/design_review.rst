@@ -1,14 +1,16 @@
 Design review
 =============
 
-This record holds four sets of findings: cases from the review of the plan (1 to 13) and from
-a second reading of the plan and the specification (14 to 16); cases worked on the schematic
-netlist where the design departs from the plan, that is per-unit degeneration, a four-to-one
-mirror in the delta-VBE core, a two-unit replica at the input current density and the
-compensation of the replica loop (D1 to D7); and faults found by the sign-off runs of the
-layout (E1 to E4). Each finding states the failing case, its severity, what was done, and the
-test or run that covers it. "Waits" names the part of the project that will carry the check
-once it is built; every such part stands in ``signoff/pending``.
+This record holds six sets of findings: cases from the review of the plan (1 to 13), from a
+second reading of the plan and the specification (14 to 16) and from a third reading of the
+plan's extensions (17 to 24); cases worked on the schematic netlist where the design departs
+from the plan, that is per-unit degeneration, a four-to-one mirror in the delta-VBE core, a
+two-unit replica at the input current density and the compensation of the replica loop (D1 to
+D7); cases worked on the planned NMOS sink mirror of the bias cell before it was built (N1 to
+N6); and faults found by the sign-off runs of the layout (E1 to E6). Each finding states the
+failing case, its severity, what was done, and the test or run that covers it. "Waits" names
+the part of the project that will carry the check once it is built; every such part stands in
+``signoff/pending``.
 
 Plan review
 -----------
@@ -140,6 +142,162 @@ Plan review
      - Row supply_current_mismatch (30 samples, fast models at -40 and 80 C), on the extracted
        netlists.
 
+Third plan review
+-----------------
+
+The plan's extensions (NMOS mirrors in the bias cell, the OIP3 model and its sweep, the EVM of
+the driver, the HBT wiring estimate, the start-up fault and holding ``vb2`` under drive) were
+read against the specification. Short ngspice runs on the kit's models backed cases 17, 18 and
+22, and case 23 came from a 30-sample mismatch run of the driver at slow_hot after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 17
+     - Under a planted start-up fault the release run's ``.ic`` names nets inside ``ppa_bias``
+       that the faulted layout does not label. ngspice warns "IC on non-existent node", starts
+       from the DC point and prints a ratio of 1.00, so the fault passes.
+     - serious
+     - Every forced net is labelled in the top cell; the bench prints the supply current 1 ns
+       after release over its DC value and fails when the core was not forced off (above
+       0.01), and a run log with "IC on non-existent node" fails.
+     - Not yet built. Waits for the startup bench (``rocsa:benches``, ``ppa5g:spec:startup``)
+       and its fault entry.
+   * - 18
+     - A wiring walk that counts the heads of rsil and rppd adds them twice, because the
+       extracted resistors already carry them (about 0.9 ohm per rsil head). One series
+       element per unit turns a trunk shared by 14 units into a 14th of itself.
+     - serious
+     - The walk starts at the edge of the kit's HBT cell and stops at the resistor body; a
+       shared trunk is one resistor of a network; the netlist with the wiring goes to the
+       sign-off through ``extracted``.
+     - Not yet built. Waits for the HBT wiring estimate and its strip, via and two-unit tests.
+   * - 19
+     - A continuous drive is a DC load on ``vb2``, so capacitance only delays the sag. A
+       0.25 V sag at about 0.15 mA is near 1.7 kohm of source resistance.
+     - serious
+     - A diode stack fed by at least 1.8 times the driven base current, or a loop with a
+       loop-gain bench at every corner; a drive-step transient prints the sag.
+     - Not yet built. ``vb2`` still sags under drive (finding D4: from 1.75 V to about 1.44 V at
+       typical on the schematic at commit a9b22f8). Row op1db at slow_hot holds the present
+       cell; the figure vb2_sag_v waits for the ``vb2`` feed.
+   * - 20
+     - Every AM-AM and AM-PM point is taken after ``vb2`` has settled, while a 20 MHz envelope
+       moves in 12.5 to 50 ns, so a memoryless EVM is no bound.
+     - serious
+     - The curves come from their own sweep in 1 dB steps; a drive-step transient must settle
+       within one 12.5 ns window for the memoryless EVM to stand.
+     - Not yet built. Waits for the PAPR and EVM step (``rocsa:papr``).
+   * - 21
+     - The OIP3 model has no headroom term, so a sweep of current would buy OIP3 where the
+       bench loses it.
+     - serious
+     - A headroom term, invalid sweep points marked, and the prediction held against the
+       twotone bench at typical and fast_cold.
+     - Not yet built. The sizer still predicts about 3 dB above the bench after extraction.
+   * - 22
+     - A PMOS from ``pg`` into an NMOS diode has 2.05 V from drain to well with the fast models at
+       80 C without a drop element, and 1.50 V at 2.625 V with one npn13G2 diode. An open-loop
+       ``vb1`` follower moves by VT times its sink's ratio error.
+     - minor
+     - ``mp5`` feeds the NMOS diode through ``qd3`` and ``rnd``; the sizer solves ``rnd`` at 105 %
+       of each case's supply and prints the largest lv MOS voltage there (1.185 V with the
+       fast models at 80 C, with ``rnd`` at its shortest because the 4 um NMOS needs more gate
+       voltage). The ``vb1`` follower sits inside the replica loop, so its sink moves ``vb1`` by
+       microvolts (finding N5 below); the NMOS area comes from the sinks' error budget.
+     - The sizer's budget row mos_vmax_raised_v. tests/size.test finding-22 (a 2 um NMOS with
+       the diode alone stands past the bar) and sink-raised-ngspice (the sizer's ``nd`` at 2.625 V
+       against ngspice). Row mos_voltage at 2.625 V in ``make more`` waits for that target.
+   * - 23
+     - The gain in mismatch samples was held only at typical, while every sample loses about
+       1.7 dB at slow_hot.
+     - serious
+     - The locked row gain_mismatch_slow_hot (30 samples at slow_hot).
+     - That row, judged by every sign-off run.
+   * - 24
+     - In the zero-current state the drop elements carry no current, so a PMOS of the core's
+       mirror sees nearly the whole supply (2.56 V peak on ``mp2``).
+     - minor
+     - The stretch row mos_voltage_startup prints the worst pair over both start-up runs.
+     - Not yet built. Waits for the startup bench.
+
+NMOS sink review
+----------------
+
+Before the NMOS sinks were built, their plan was worked on a hand-edited copy of the bias cell
+inside the driver, at the three locked corners, the fast models at 80 C and the slow models at
+-40 C, with operating points, start-up transients, one fixed drive near -7.5 dBm and 30
+mismatch samples of the lv MOS (fast models at -40 and 80 C). Its figures are from those runs.
+The project's own benches, S-parameters, the two-tone run, the OP1dB bisection, HBT and
+resistor mismatch and the extracted netlist were not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - With 2 um NMOS units the sinks carry 3 to 7 % more than the diode before any mismatch,
+       because their drains sit 0.3 V above the diode's (+7.2 % for ``mn1`` at fast_cold).
+       With mismatch, mean plus 3 sigma reaches 9.9 %. ``vb2`` rose 47 mV at fast_cold.
+     - serious
+     - The sizer takes the sink error as the part from the drain voltages, read from the kit
+       probe's NMOS mirror at each case's drain voltages, plus 3 sigma of mismatch, and draws
+       the shortest length that holds it within 5 % in every case. That is 4 um (4.9 % at
+       fast_cold, of which 3.4 % is systematic). ``r2`` is solved on the sink current that the
+       budget computes, so the systematic part moves ``vb2`` only across the corners.
+     - tests/size.test sink-length, sink-error-parts, sink-raised-ngspice and finding-5 (the
+       budget's ``vb2`` against ngspice within 20 mV).
+   * - N2
+     - gm/I is highest cold (8.2 per V with the slow models at -40 C), where the mismatch part
+       is largest.
+     - minor
+     - The sink error is taken in every budget case, the temperature crossings included.
+     - tests/size.test sink-length.
+   * - N3
+     - The plan's 28 mV of ``vb2`` for a 3 % sink error is low; the drop across ``r2`` is 0.97 to
+       1.0 V, so it is 31.5 to 33.4 mV.
+     - minor
+     - Corrected in ``doc/design.rst``.
+     - ``doc/design.rst``.
+   * - N4
+     - In the stopped state ``mp5`` has 1.84 to 2.11 V from drain to source and well, and with
+       the fast models at 80 C the NMOS sinks pull ``vb2`` to 0.24 V, so ``mp4`` reaches 2.26 V
+       (2.06 V before).
+     - minor
+     - None for a binding row. The plan's sentence on the zero-current state is corrected.
+     - Stretch row mos_voltage_startup, which waits for the startup bench.
+   * - N5
+     - The new leg draws 0.09 mA at typical and 0.11 mA with the fast models at 80 C.
+     - minor
+     - The budget counts the leg in the supply current; ``vb1`` moved by 2 uV for a 3 % change of
+       ``mn1``, so the follower's sink does not reach the driver's current.
+     - Rows supply_current_temperature and supply_current_mismatch; tests/size.test
+       supply-fast-hot.
+   * - N6
+     - The release run with trapezoidal integration and a 5 ns step aborted with "Timestep too
+       small" at fast_cold and with the fast models at 80 C; gear integration with gmin 1e-10
+       and a 1 ns step ran every case.
+     - minor
+     - The startup bench must fix its integration options and fail on an aborted transient.
+     - Not yet built. Waits for the startup bench.
+
+Cases that held: every NMOS keeps at least 0.41 V of drain headroom at rest; ``mp5`` stays in
+saturation at 2.375 V with the slow models at -40 C; the core starts in all ten start-up runs
+and its supply current is 1.000 of its DC value 5 us after release; at the fixed drive the
+largest NMOS pair is 0.89 V, ``mp5``'s 1.14 V, and the output power is that of the old cell
+within 0.02 dB.
+
 Design review
 -------------
 
@@ -186,10 +344,10 @@ that netlist; none of them is from the sign-off run.
        so ``vb2`` sags from 1.50 V to 1.31 V at the OP1dB drive. OP1dB still reaches +5.3 dBm.
      - minor
      - Open. The mirror into ``vb2`` stays at eight units; more units cost about 41 uA each at
-       typical. With the sizing of ``rocsa size`` the reserve is 93 uA at slow_hot in the
-       budget. The p1db bench on the schematic at typical shows ``vb2`` falling from 1.75 V to
-       about 1.44 V at the 1 dB drive, with a settling time constant near 10 ns. OP1dB after
-       extraction is at least +4.1 dBm at the locked corners.
+       typical. With the sizing of ``rocsa size`` the reserve is 96 uA at slow_hot in the
+       budget (93 uA before the NMOS sinks). The p1db bench on the schematic at typical showed
+       ``vb2`` falling from 1.75 V to about 1.44 V at the 1 dB drive, with a settling time
+       constant near 10 ns (run at commit a9b22f8, before the NMOS sinks).
      - Row op1db and its settling check.
    * - D5
      - The design text gave 3.6 pF for ``crep`` (it is 5.4 pF) and about 50 uA for the core
@@ -282,3 +440,39 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        the 20 input units per half that ``rocsa size`` chose, s11 after extraction is -9.0 dB
        at typical and -8.5 dB at slow_hot (sign-off run at commit 9ff3a24).
      - Stretch row input_match, printed as missed.
+   * - E5
+     - ``vb2`` of the extracted netlist sat 76, 56 and 112 mV below the schematic's at typical,
+       slow_hot and fast_cold. ``r1`` was four rsil strips joined on metal, and the extraction
+       put about 250 ohm of fixed wiring in series with it: three joints of 48.5 ohm, a lead of
+       44 ohm from the ``qb`` emitters and a ground end 2.2 mV above the ``qa`` emitters. The core
+       current was 9 % low at typical and 14.5 % at fast_cold, and every mirror followed it. With
+       the schematic's ``r1`` in the extracted netlist ``vb2`` came back within 11 mV. The same
+       shortfall hid E6 and made the extracted supply current read about 3 % below the
+       schematic's (E1).
+     - serious
+     - ``r1`` is one rsil body folded into four fingers with no contact inside it, on a 1.6 um
+       Metal4 lead from the ``qb`` emitters, with a Kelvin return on Metal5 to the ground track
+       over each ``qa`` emitter (about 4 and 7 ohm). ``rocsa verify`` compares every budget node
+       of the extracted netlist with the schematic's at every corner and holds the largest shift
+       of a bias node to 20 mV against the row ``rocsa:extracted-bias``.
+     - ``rocsa verify`` in ``make test`` (largest bias node shift -10.1 mV, ``vb2`` at fast_cold,
+       in the run at commit a0694fb); tests/verify.test bias-inside, bias-past, bias-unlisted,
+       bias-largest, extracted-probes, command-met (a flattened schematic reads 0.0 mV) and
+       command-miss (a 10 % longer ``r1`` is a miss).
+   * - E6
+     - With ``r1`` mended, the input units ran about 7 % above the schematic's current. The
+       replica's emitters reached their resistors through a Metal4 column and two via levels,
+       18.9 ohm against 9.8 ohm on the input units' Metal2 straps, so ``vb1`` rose to keep the
+       replica's current and drove the input units harder. ``c_p`` sat 95 and 122 mV below the
+       schematic at typical and fast_cold, and a sign-off run of that tree (before the change
+       below, not a commit of main) gave 19.56 mA in the worst mismatch sample with the fast
+       models at 80 C and an OP1dB of 3.09 dBm at fast_cold.
+     - serious
+     - Each replica emitter has a Metal2 strap straight onto its resistor's head, as the input
+       units have, with the Metal4 column beside it; the extracted emitter wiring is 9.79 ohm
+       against 9.77 ohm. The worst mismatch sample is 18.61 mA and the extracted supply
+       current at typical equals the schematic's within 0.1 % (runs at commits a0694fb and
+       32d6443). ``c_p`` still sits 47 and 56 mV below the schematic at typical and fast_cold,
+       which then lies in the extracted load path; it was not traced.
+     - Rows supply_current_mismatch and op1db; the largest budget node shift that ``rocsa
+       verify`` prints.
