@@ -165,9 +165,9 @@ that density. The levers are then moved in this order until every row clears its
 4. the collector load, from 130 ohm up to 170 ohm.
 
 The budget keeps a margin of 1.5 dB on OP1dB and 1 dB on the gain. OP1dB after extraction lay
-about 1 dB below the budget's at typical and fast_cold in the sign-off run at commit a0694fb
-(3.82 and 3.44 dBm against 4.70 and 4.47 dBm), which left 0.44 dB of the row at fast_cold, so
-the OP1dB margin was raised from 1.0 dB. The run of this commit moves the input units from 8 to
+about 1 dB below the budget's at typical and fast_cold in a sign-off run of an earlier tree of
+this change, not a commit of main (3.82 and 3.44 dBm against 4.70 and 4.47 dBm), which left 0.44 dB of the row at fast_cold, so
+the OP1dB margin was raised from 1.0 dB. The sizer now moves the input units from 8 to
 20 (16 falls short of the gain margin at slow_hot) and then the cascode base from 1.75 V to
 1.65 V for OP1dB at fast_cold, whose NMOS sinks raise ``vb2`` through their output conductance.
 Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
@@ -299,7 +299,7 @@ above them (a series capacitor).
 Figures
 -------
 
-The sign-off run at commit 32d6443 (``make test`` on a clean clone, SIGNOFF OPEN with only the
+The sign-off run at commit 375657e (``make test`` on a clean clone, SIGNOFF OPEN with only the
 startup row open) is the first with the NMOS sinks, the folded ``r1`` and the replica's Metal2
 emitter straps. Its figures on the extracted netlists:
 
@@ -314,11 +314,11 @@ fast_cold     16.15       14.96       +3.81 dBm   15.28 dBm   2.97       0.96 V 
 With the fast models at 80 C the supply current is 17.08 mA, and the largest of 30 mismatch
 samples there is 18.61 mA. The least gain of 30 mismatch samples is 12.23 dB at typical and
 10.49 dB at slow_hot. mu is at least 1.53 in differential and 1.34 in common mode. The
-extracted supply current now equals the schematic's at typical (14.37 mA), where the run at
-commit 9ff3a24 read 3 % low because of the wiring in series with ``r1`` (design review finding
+extracted supply current now equals the sizing's budget at typical (14.368 against 14.374 mA),
+where the run at commit 9ff3a24 read 3 % low because of the wiring in series with ``r1`` (design review finding
 E5). ``rocsa verify`` in the same run puts every bias node of the extracted netlist within 9.0 mV
-of the schematic's (largest at ``vb2``, fast_cold), while the collector ``c_p`` sits 47 to 56 mV
-lower. The supply current agrees with the schematic's within 0.1 % at typical, so that shift
+of the schematic's (largest at ``vb2``, fast_cold), while the collector ``c_p`` sits 38 to 56 mV
+lower. The supply current agrees with the budget within 0.1 % at typical, so that shift
 lies in the extracted load path rather than in the current; it was not traced further
 (finding E6). OP1dB on the schematic at typical is +5.79 dBm against the budget's +5.12 dBm.
 
@@ -396,5 +396,6 @@ that stands on one head, and the other head returns on Metal5 to the ground trac
 each ``qa`` emitter, so that no other current of the cell flows in its ground. The extracted
 netlist puts about 4 ohm between the ``qb`` emitters and the body and about 7 ohm between the
 body and ``qa``, in place of about 250 ohm with the earlier four strips joined on metal. With
-the sizing of commit 0811f2f, ``vb2`` of the extracted netlist lies within 5 mV of the
-schematic's at typical, slow_hot and fast_cold.
+an earlier sizing of this change (not a commit of main), ``vb2`` of the extracted netlist lay
+within 5 mV of the schematic's at typical, slow_hot and fast_cold; with the present sizing it
+lies 4.7, 2.9 and 9.0 mV below it (``rocsa verify`` in the run at commit 375657e).

@@ -455,8 +455,8 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        over each ``qa`` emitter (about 4 and 7 ohm). ``rocsa verify`` compares every budget node
        of the extracted netlist with the schematic's at every corner and holds the largest shift
        of a bias node to 20 mV against the row ``rocsa:extracted-bias``.
-     - ``rocsa verify`` in ``make test`` (largest bias node shift -10.1 mV, ``vb2`` at fast_cold,
-       in the run at commit a0694fb); tests/verify.test bias-inside, bias-past, bias-unlisted,
+     - ``rocsa verify`` in ``make test`` (largest bias node shift -9.0 mV, ``vb2`` at fast_cold,
+       in the run at commit 375657e); tests/verify.test bias-inside, bias-past, bias-unlisted,
        bias-largest, extracted-probes, command-met (a flattened schematic reads 0.0 mV) and
        command-miss (a 10 % longer ``r1`` is a miss).
    * - E6
@@ -471,8 +471,8 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
      - Each replica emitter has a Metal2 strap straight onto its resistor's head, as the input
        units have, with the Metal4 column beside it; the extracted emitter wiring is 9.79 ohm
        against 9.77 ohm. The worst mismatch sample is 18.61 mA and the extracted supply
-       current at typical equals the schematic's within 0.1 % (runs at commits a0694fb and
-       32d6443). ``c_p`` still sits 47 and 56 mV below the schematic at typical and fast_cold,
-       which then lies in the extracted load path; it was not traced.
+       current at typical equals the sizing's budget within 0.1 % (run at commit 375657e).
+       ``c_p`` still sits 47 and 56 mV below the schematic at typical and fast_cold, which
+       then lies in the extracted load path; it was not traced.
      - Rows supply_current_mismatch and op1db; the largest budget node shift that ``rocsa
        verify`` prints.
