@@ -145,7 +145,9 @@ read from the kit probe's NMOS mirror at the sink's and the diode's drain voltag
 mismatch. The mismatch part uses the kit's threshold and mobility parameters (3.9 mV and 0.5 %
 for a gate area of 1 um^2, each over the root of the gate area of the sink and of the diode)
 and the diode's gm/I from the probe at the unit current. At 4 um the worst case is fast_cold
-with 4.9 % (3.4 % systematic, gm/I 5.6 per V). ``rnd`` is solved so that the largest drain-to-well
+with 4.9 % (3.4 % systematic, gm/I 5.6 per V). At typical one sigma of the mismatch part of
+``mn2`` is 0.37 %, against 0.39 % over 40 draws of the kit's mismatch models with a fixed seed
+(tests/size.test sink-sigma-monte-carlo, in its run on the commit that added it). ``rnd`` is solved so that the largest drain-to-well
 voltage of ``mp5`` at 105 % of any case's supply is 10 mV inside 1.5 V less the MOS row's
 margin, and stays at its shortest when that voltage is already inside.
 
@@ -166,8 +168,8 @@ that density. The levers are then moved in this order until every row clears its
 
 The budget keeps a margin of 1.5 dB on OP1dB and 1 dB on the gain. OP1dB after extraction lay
 about 1 dB below the budget's at typical and fast_cold in a sign-off run of an earlier tree of
-this change, not a commit of main (3.82 and 3.44 dBm against 4.70 and 4.47 dBm), which left 0.44 dB of the row at fast_cold, so
-the OP1dB margin was raised from 1.0 dB. The sizer now moves the input units from 8 to
+this change, not a commit of main (3.82 and 3.44 dBm against 4.70 and 4.47 dBm), which left
+0.44 dB of the row at fast_cold, so the OP1dB margin was raised from 1.0 dB. The sizer now moves the input units from 8 to
 20 (16 falls short of the gain margin at slow_hot) and then the cascode base from 1.75 V to
 1.65 V for OP1dB at fast_cold, whose NMOS sinks raise ``vb2`` through their output conductance.
 Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
@@ -315,8 +317,8 @@ With the fast models at 80 C the supply current is 17.08 mA, and the largest of 
 samples there is 18.61 mA. The least gain of 30 mismatch samples is 12.23 dB at typical and
 10.49 dB at slow_hot. mu is at least 1.53 in differential and 1.34 in common mode. The
 extracted supply current now equals the sizing's budget at typical (14.368 against 14.374 mA),
-where the run at commit 9ff3a24 read 3 % low because of the wiring in series with ``r1`` (design review finding
-E5). ``rocsa verify`` in the same run puts every bias node of the extracted netlist within 9.0 mV
+where the run at commit 9ff3a24 read 3 % low because of the wiring in series with ``r1``
+(design review finding E5). ``rocsa verify`` in the same run puts every bias node of the extracted netlist within 9.0 mV
 of the schematic's (largest at ``vb2``, fast_cold), while the collector ``c_p`` sits 38 to 56 mV
 lower. The supply current agrees with the budget within 0.1 % at typical, so that shift
 lies in the extracted load path rather than in the current; it was not traced further

@@ -256,8 +256,9 @@ resistor mismatch and the extracted netlist were not part of it.
        the shortest length that holds it within 5 % in every case. That is 4 um (4.9 % at
        fast_cold, of which 3.4 % is systematic). ``r2`` is solved on the sink current that the
        budget computes, so the systematic part moves ``vb2`` only across the corners.
-     - tests/size.test sink-length, sink-error-parts, sink-raised-ngspice and finding-5 (the
-       budget's ``vb2`` against ngspice within 20 mV).
+     - tests/size.test sink-length, sink-error-parts, sink-sigma-monte-carlo (one sigma of the
+       mismatch part against 40 draws of the kit's mismatch models), sink-raised-ngspice and
+       finding-5 (the budget's ``vb2`` against ngspice within 20 mV).
    * - N2
      - gm/I is highest cold (8.2 per V with the slow models at -40 C), where the mismatch part
        is largest.
@@ -454,7 +455,7 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        Metal4 lead from the ``qb`` emitters, with a Kelvin return on Metal5 to the ground track
        over each ``qa`` emitter (about 4 and 7 ohm). ``rocsa verify`` compares every budget node
        of the extracted netlist with the schematic's at every corner and holds the largest shift
-       of a bias node to 20 mV against the row ``rocsa:extracted-bias``.
+       of a bias node to 20 mV against the row ``rocsa:layout``.
      - ``rocsa verify`` in ``make test`` (largest bias node shift -9.0 mV, ``vb2`` at fast_cold,
        in the run at commit 375657e); tests/verify.test bias-inside, bias-past, bias-unlisted,
        bias-largest, extracted-probes, command-met (a flattened schematic reads 0.0 mV) and

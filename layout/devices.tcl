@@ -504,7 +504,8 @@ proc layout::resistor_chain {kind name x y w l pieces {orient 0}} {
 #
 # The kit's rsil model counts each bend as two corner squares of (w + 0.01) / 1.85 and the gap
 # between the fingers, while Magic extracts the body's full area over w. The fingers are cut so
-# that the model's length equals l, and Magic then reports about 0.45 w more for each bend.
+# that the model's length equals l, and Magic then reports 2 w - 2 (w + 0.01) / 1.85 more for
+# each bend (0.45 um at w = 0.5 um).
 proc layout::snake_finger {w l fingers} {
     variable snake_space
     set bend [expr {2.0 * $w - 2.0 * ($w + 0.01) / 1.85 - $snake_space}]

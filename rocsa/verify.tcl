@@ -15,7 +15,8 @@ namespace eval rocsa::verify {
     variable bias_limit 0.020
     variable pending signoff/pending
     variable op1db_row rocsa:predict:op1db
-    variable bias_row rocsa:extracted-bias
+    # a row of the locked pending list: a bias node that moves past the limit is a fault of the layout
+    variable bias_row rocsa:layout
     variable header {corner figure value}
     variable columns {corner item predicted simulated difference}
 }

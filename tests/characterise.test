@@ -12,13 +12,6 @@ proc table_pick {name} {
     return [list [dict get $peak jc_ma_um2] [dict get $peak ft_ghz]]
 }
 
-proc close_to {value expected tolerance} {
-    if {abs($value / $expected - 1) <= $tolerance} {
-        return ok
-    }
-    return "$value is not within [expr {100 * $tolerance}] % of $expected"
-}
-
 # peak-fT pick
 
 test pick-middle {the pick of a parabola in log density lands on its top, within the table's rounding} -body {

@@ -37,6 +37,21 @@ proc run_folder_of {name} {
     return [rocsa::path build runs [run_name $name]]
 }
 
+# "ok", or a line that says how far a value is from the one expected: relative, then absolute
+proc close_to {value expected tolerance} {
+    if {abs($value / $expected - 1) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within [expr {100 * $tolerance}] % of $expected"
+}
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
 # the message of an error, or a line that says there was none
 proc error_of {script} {
     if {[catch {uplevel 1 $script} message]} {

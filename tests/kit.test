@@ -14,20 +14,6 @@ proc case {name corner temp} {
     return [dict create name $name corner [corner $corner] temp $temp]
 }
 
-proc close_to {value expected tolerance} {
-    if {abs($value / $expected - 1) <= $tolerance} {
-        return ok
-    }
-    return "$value is not within [expr {100 * $tolerance}] % of $expected"
-}
-
-proc within {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$value is not within $tolerance of $expected"
-}
-
 # closed forms of the kit's resistor models
 source [file join [file dirname [file normalize [info script]]] kit_model.tcl]
 

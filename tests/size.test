@@ -19,20 +19,6 @@ proc context {name} {
     return [rocsa::size::context $::contexts $name]
 }
 
-proc close_to {value expected tolerance} {
-    if {abs($value / $expected - 1) <= $tolerance} {
-        return ok
-    }
-    return "$value is not within [expr {100 * $tolerance}] % of $expected"
-}
-
-proc within {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$value is not within $tolerance of $expected"
-}
-
 # a copy of the specification with one line replaced
 proc spec_with {pattern replacement} {
     set text [rocsa::read_text $::spec_path]
@@ -315,6 +301,44 @@ test sink-sigma {the sink's ratio error is the kit's threshold and mobility mism
     set sizing [dict create nmos {w 5 l 2} sink_diode_units 2]
     list [format %.5f [rocsa::size::sink_sigma $sizing 6.5 4]] [format %.5f [rocsa::size::sink_sigma $sizing 6.5 2]]
 } -result {0.00708 0.00817}
+
+# a second simulation of the same figure: 40 copies of the typical sink mirror (the sizing's diode
+# units fed with the budget's leg current, and the cascode sink's units at a fixed drain) on the
+# kit's mismatch models with a fixed seed. Each copy draws its own devices, so the spread of the
+# 40 ratios is one sigma of the sink's error; 40 draws hold it within about 11 % (one standard
+# error), so 30 % catches the square root of two and a factor of two in either sense.
+test sink-sigma-monte-carlo {one sigma of the sink's ratio error agrees within 30 % with 40 mismatch draws of the kit's models} -body {
+    set context [context typical]
+    set v [rocsa::size::operating_point $sized $context]
+    set i_unit [dict get $v i_unit]
+    set diode_units [dict get $sized sink_diode_units]
+    set sink_units [dict get $sized cascode_sink_units]
+    lassign [list [dict get $sized nmos w] [dict get $sized nmos l]] w l
+    set size "w=${w}u l=${l}u ng=1"
+    set lines [list "* sink mismatch draws" ".lib cornerMOSlv.lib mos_tt_mismatch" ".options seed=1" ".temp 27"]
+    set control [list .control "set numdgt = 12" op]
+    set names {}
+    for {set copy 0} {$copy < 40} {incr copy} {
+        lappend lines "i$copy 0 g$copy dc [expr {$diode_units * $i_unit}]"
+        for {set unit 0} {$unit < $diode_units} {incr unit} {
+            lappend lines "xd${copy}_$unit g$copy g$copy 0 0 sg13_lv_nmos $size"
+        }
+        for {set unit 0} {$unit < $sink_units} {incr unit} {
+            lappend lines "xs${copy}_$unit d$copy g$copy 0 0 sg13_lv_nmos $size"
+        }
+        lappend lines "v$copy d$copy 0 dc [format %.4f [dict get $v t]]"
+        lappend control "let ratio_$copy = -i(v$copy) / [expr {$sink_units * $i_unit}]" "print ratio_$copy"
+        lappend names ratio_$copy
+    }
+    set folder [rocsa::run_folder [run_name sink_monte_carlo]]
+    rocsa::write_text [file join $folder mc.spice] [join [concat $lines $control .endc .end] \n]\n
+    set figures [rocsa::figures [rocsa::ngspice $folder mc.spice] $names $folder]
+    set ratios [dict values $figures]
+    set mean [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    set spread [expr {sqrt([tcl::mathop::+ {*}[lmap ratio $ratios {expr {($ratio - $mean) ** 2}}]] / ([llength $ratios] - 1))}]
+    set gm_over_i [rocsa::kit::nmos_gm_over_i [dict get $context probe] $l $i_unit]
+    close_to $spread [rocsa::size::sink_sigma $sized $gm_over_i $sink_units] 0.30
+} -result ok
 
 test sink-length {the shortest length whose worst sink holds the error is drawn: just inside and just past the error of 4 um, and past every length} -body {
     set at_four 0.0

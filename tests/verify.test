@@ -217,7 +217,7 @@ proc flat_netlist {name {pattern ""} {replacement ""}} {
 
 # extracted against schematic
 
-set bias_listed "ppa5g:spec:gain                          a row of another check\nrocsa:extracted-bias                     the bias nodes move\n"
+set bias_listed "ppa5g:spec:gain                          a row of another check\nrocsa:layout                             the extracted bias nodes move\n"
 
 test bias-inside {19.9 mV and exactly 20 mV either way are met} -body {
     lmap difference {0.0199 -0.0199 0.020 -0.020} {rocsa::verify::judge_bias $difference $unlisted}
@@ -229,7 +229,7 @@ test bias-past {20.1 mV either way is a miss that the pending list holds} -body 
 
 test bias-unlisted {a miss that the pending list does not hold fails, and a met figure that it holds fails} -body {
     list [error_of {rocsa::verify::judge_bias -0.0201 $unlisted}] [error_of {rocsa::verify::judge_bias 0.005 $bias_listed}]
-} -result {{an extracted bias node is -20.1 mV from the schematic, past 20 mV, and rocsa:extracted-bias is not on the pending list} {the extracted bias nodes are within 20 mV and rocsa:extracted-bias is still on the pending list}}
+} -result {{an extracted bias node is -20.1 mV from the schematic, past 20 mV, and rocsa:layout is not on the pending list} {the extracted bias nodes are within 20 mV and rocsa:layout is still on the pending list}}
 
 test bias-word {a difference that is a word or NaN fails} -body {
     list [error_of {rocsa::verify::judge_bias twenty $unlisted}] [error_of {rocsa::verify::judge_bias NaN $unlisted}]
@@ -423,7 +423,7 @@ test command-miss {1.6 dB below ngspice is a gain miss that exits non-zero with 
     list [dict get $run status] [string trim [dict get $run stderr]] \
         [regexp -line {^OP1dB verdict: miss, more than 2.0 dB apart, listed as rocsa:predict:op1db on the pending list$} [dict get $run stdout]] \
         [regexp -line {^largest difference of a bias node: -[0-9.]+ mV at \S+, \S+$} [dict get $run stdout]] \
-        [regexp -line {^bias node verdict: miss, past 20 mV, listed as rocsa:extracted-bias on the pending list$} [dict get $run stdout]]
+        [regexp -line {^bias node verdict: miss, past 20 mV, listed as rocsa:layout on the pending list$} [dict get $run stdout]]
 } -result [list 1 [format "rocsa verify: gain at typical: predicted %.3f dB, ngspice %.2f dB, difference -1.60 dB, more than 1.5 dB apart" [expr {$gain - 1.6}] $gain] 1 1 1]
 
 test command-no-figure {an ngspice that prints no figure fails the command, naming the run folder} -body {

@@ -138,8 +138,9 @@ into an even number of fingers 0.18 um apart, with no contact inside it. Each he
 two columns of six contacts under a Metal2 pad, which extracts at about 2 Ω against 24 Ω for a
 single contact and via. The fingers are cut so that the kit's model, which counts a bend as two
 corner squares of (w + 0.01) / 1.85 and the gap, gives the schematic's `l` with `b=0`. Magic
-extracts the body's whole area over `w`, so it reports about 0.45 w more for each bend (r1 of
-173.33 um in four fingers is reported as 174.68 um), which LVS accepts.
+extracts the body's whole area over `w`, so it reports 2 w - 2 (w + 0.01) / 1.85 more for each
+bend, 0.45 um at w = 0.5 um: r1 of 174.37 um in four fingers is extracted as 175.72 um in the
+sign-off run at commit 49b2305, which LVS accepts.
 
 ### Resistor implants
 
