@@ -7,7 +7,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/ppa5g.spice
 .param vdd=2.5
-.options klu pivrel=0.1
+.options klu pivrel=0.1 gminfactor=5
 
 xdut inp inn outp outn vcc 0 ppa5g
 vcc vcc 0 {vdd}

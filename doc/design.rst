@@ -217,6 +217,20 @@ digits. KLU's operating point failed at slow_hot on one of four extractions of t
 on the four extractions. The dc and sparam benches keep the default solver, because KLU's
 operating point also failed in some mismatch samples.
 
+That tolerance was not enough on every machine: CI's run of fd2c81d lost the twotone operating
+point at slow_hot with the shorted degeneration planted (dynamic gmin stepping, true gmin
+stepping, source stepping and the transient start all failed), where the same decks converge on
+the development machine. ``bin/op-orderings`` measures how near a deck's operating point stands
+to that edge: it solves the deck's operating point with the instance lines in other orders, the
+same circuit with another matrix ordering. On the decks that the clean-clone run of fd2c81d
+left, KLU's default dynamic gmin stepping (gmin falls tenfold a step) failed on 13 of 120
+orderings of that faulted slow_hot deck and on none of 40 of each of the six unfaulted p1db and
+twotone decks. With ``gminfactor=5`` (gmin falls fivefold a step) it failed on none of 80
+orderings of each of the nine decks (the six unfaulted ones and the faulted twotone at the three
+corners). Factors of 1.5, 2 and 3 each failed on one of 60 orderings of one slow_hot deck, so
+the benches keep 5. The figures come out as before: the faulted slow_hot twotone gives the same
+OIP3 to the printed digit with either factor.
+
 The p1db bench takes the small-signal gain at -30 dBm. A drive of 0 dBm must compress the gain
 by 1 dB or more, or it is raised by 3 dB at most three times. Eight bisection steps in the
 drive's decibels then narrow the bracket, and the drive where the bracket's straight line

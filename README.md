@@ -61,6 +61,8 @@ from the PATH; without root it prints the one command to run as root and fails. 
 | path | contents |
 |---|---|
 | `bin/rocsa`, `rocsa/` | the tool |
+| `bin/setup` | installs what the Debian archive gives and checks the other tools |
+| `bin/op-orderings` | a study script: how often a signoff run folder's operating point fails under other instance orders (design description, section Large-signal benches) |
 | `characterisation/` | the npn13G2 table and its peak-fT picks (written by `rocsa characterise`) |
 | `specs/` | the specification that `rocsa size` sizes against |
 | `design/ppa5g/` | sizing and prediction (written by `rocsa size`), schematics and symbols (written by `rocsa schematic`) |
