@@ -227,7 +227,7 @@ left, KLU's default dynamic gmin stepping (gmin falls tenfold a step) failed on 
 orderings of that faulted slow_hot deck and on none of 40 of each of the six unfaulted p1db and
 twotone decks. With ``gminfactor=5`` (gmin falls fivefold a step) it failed on none of 80
 orderings of each of the nine decks (the six unfaulted ones and the faulted twotone at the three
-corners). Factors of 1.5, 2 and 3 each failed on one of 60 orderings of one slow_hot deck, so
+corners). Factors of 1.5, 2 and 3 each failed on at least one of 60 orderings of a slow_hot deck, so
 the benches keep 5. The figures come out as before: the faulted slow_hot twotone gives the same
 OIP3 to the printed digit with either factor.
 

@@ -1,0 +1,9 @@
+* op-orderings case: a divider that always solves
+.options klu pivrel=0.1
+.include cells.spice
+v1 in 0 1
+x1 in 0 blk
+.control
+tran 1n 10n
+.endc
+.end

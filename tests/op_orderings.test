@@ -1,0 +1,46 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# bin/op-orderings counts the instance orders whose operating point fails; it is run from a
+# scratch folder, where it leaves its work under build/op-orderings
+set orderings_script [file join $project bin op-orderings]
+set orderings_cases [file join $cases op_orderings]
+
+proc orderings {args} {
+    set here [pwd]
+    cd [scratch orderings]
+    try {
+        return [exec python3 $::orderings_script {*}$args 2>@1]
+    } finally {
+        cd $here
+    }
+}
+
+test op-orderings-solved {a divider solves in every order, and each option word gets its own line} -body {
+    orderings [file join $orderings_cases good] 3 "" gminfactor=5
+} -result "\[\] 0 of 3 orderings failed\n\[gminfactor=5\] 0 of 3 orderings failed"
+
+test op-orderings-failed {two sources at odds fail in every order, and the seeds are named} -body {
+    orderings [file join $orderings_cases bad] 2
+} -result "\[\] 2 of 2 orderings failed: seeds 0 1"
+
+test op-orderings-no-klu {a deck without the .options klu line is refused} -body {
+    orderings [file join $orderings_cases noklu] 2
+} -returnCodes error -match glob -result "*no .control block or no .options klu line*"
+
+test op-orderings-missing {a missing run folder fails} -body {
+    orderings [file join $orderings_cases nothing_here] 2
+} -returnCodes error -match glob -result "*No such file*"
+
+test op-orderings-garbled-cells {a cells file without a subcircuit fails} -setup {
+    set folder [scratch garbled]
+    file copy [file join $orderings_cases good run.sp] $folder
+    rocsa::write_text [file join $folder cells.spice] "r1 a 0 1k\n"
+} -body {
+    orderings $folder 2
+} -returnCodes error -match glob -result "*no subcircuit*"
+
+test op-orderings-garbled-count {a count that is not a number fails} -body {
+    orderings [file join $orderings_cases good] two
+} -returnCodes error -match glob -result "*invalid literal*"
+
+finish
