@@ -222,14 +222,29 @@ point at slow_hot with the shorted degeneration planted (dynamic gmin stepping, 
 stepping, source stepping and the transient start all failed), where the same decks converge on
 the development machine. ``bin/op-orderings`` measures how near a deck's operating point stands
 to that edge: it solves the deck's operating point with the instance lines in other orders, the
-same circuit with another matrix ordering. On the decks that the clean-clone run of fd2c81d
-left, KLU's default dynamic gmin stepping (gmin falls tenfold a step) failed on 13 of 120
-orderings of that faulted slow_hot deck and on none of 40 of each of the six unfaulted p1db and
-twotone decks. With ``gminfactor=5`` (gmin falls fivefold a step) it failed on none of 80
-orderings of each of the nine decks (the six unfaulted ones and the faulted twotone at the three
-corners). Factors of 1.5, 2 and 3 each failed on at least one of 60 orderings of a slow_hot deck, so
-the benches keep 5. The figures come out as before: the faulted slow_hot twotone gives the same
-OIP3 to the printed digit with either factor.
+same circuit with another matrix ordering. Its run, as committed with this table, on the decks
+that the clean-clone run of fd2c81d left (seeds 0 to 79, and 0 to 119 for the faulted slow_hot
+deck):
+
+=======================================  =========  ==============  =============  ==============
+deck                                     orderings  gmin falls 10x  gmin falls 5x  3x and 2x
+=======================================  =========  ==============  =============  ==============
+twotone, shorted degeneration, slow_hot  120        16 failed       0 failed       0 and 0 failed
+twotone, slow_hot                        80         0 failed        1 failed       0 and 0 failed
+every other p1db and twotone deck        80         0 failed each   0 failed each  not run
+=======================================  =========  ==============  =============  ==============
+
+"Every other" is p1db at the three corners, twotone at typical and fast_cold, and the faulted
+twotone at typical and fast_cold. An earlier count with another shuffle (a scratch script, not
+committed) gave: 13 of 120 faulted slow_hot orderings failed at the default factor, none of
+80 at a factor of 5 on each of the nine decks, and factors of 1.5, 2 and 3 each failed on at
+least one of 60 orderings of a slow_hot deck. The benches take ``gminfactor=5`` (gmin falls fivefold a
+step), which cuts the faulted deck's failures from about one in eight to none seen, but it is no
+proof: one unfaulted slow_hot ordering in 80 still fails, and the factors of 2 and 3 do no
+better over both counts. The operating point at slow_hot stays near the edge, and that is not
+mended. In the earlier count the default solver never failed (0 of 120 faulted orderings), but
+it ran the faulted slow_hot twotone in 3 min 59 s against KLU's 2 min 6 s. The figures come out as before: the
+faulted slow_hot twotone gives the same OIP3 (15.77108 dBm) with either factor.
 
 The p1db bench takes the small-signal gain at -30 dBm. A drive of 0 dBm must compress the gain
 by 1 dB or more, or it is raised by 3 dB at most three times. Eight bisection steps in the

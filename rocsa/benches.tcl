@@ -22,9 +22,10 @@ namespace eval rocsa::benches {
     # the transient benches solve with KLU, about six times faster than the default solver on an
     # extracted netlist. KLU's operating point failed at slow_hot on one of four extractions with
     # its default pivot tolerance of 1e-3, and passed on all of them with 0.1. Its dynamic gmin
-    # stepping still failed at slow_hot on 13 of 120 orderings of one extraction's instance lines
-    # with the shorted degeneration planted, so gmin falls by a factor of 5 a step, not 10: no
-    # ordering failed in 80 of each twotone and p1db deck at the three corners, planted fault too
+    # stepping still failed at slow_hot on 16 of 120 orderings of one extraction's instance lines
+    # with the shorted degeneration planted (bin/op-orderings), so gmin falls by a factor of 5 a
+    # step, not 10: none of those 120 failed, but 1 of 80 orderings of the unfaulted slow_hot
+    # twotone did (the design description, Large-signal benches)
     variable options {
         p1db ".options klu pivrel=0.1 gminfactor=5"
         twotone ".options klu pivrel=0.1 gminfactor=5"
