@@ -24,6 +24,7 @@ benches: setup schematic
 
 layout: setup schematic
 	$(ROCSA) layout
+	$(ROCSA) wiring
 
 # the sign-off runs even when a Tcl test fails, so that one run shows both; verify comes after
 # it because it reads the extracted netlist that the sign-off writes

@@ -601,7 +601,7 @@ proc layout::bias_draw {} {
     set pins [resistor [dict get $base kind] rrb $rrb_x $resistor_y [dict get $base w] [dict get $base l] 180]
     lassign [dict get $pins M] - - y1 - y2
     via metal2 metal4 [expr {$rrb_x - 0.2}] [expr {$y1 + 0.02}] [expr {$rrb_x + 0.2}] [expr {$y2 - 0.02}]
-    bias_vertical metal4 $rrb_x $y1 [expr {$rrb_top + 0.1}]
+    dict set nets vb1r [bias_vertical metal4 $rrb_x $y1 [expr {$rrb_top + 0.1}]]
     lassign [dict get $pins P] - - y1 - y2
     via metal2 metal4 [expr {$rrb_x - 0.2}] [expr {$y1 + 0.02}] [expr {$rrb_x + 0.2}] [expr {$y2 - 0.02}]
     lappend channel [list vb1 $rrb_x $y2]

@@ -1,3 +1,5 @@
+package require csv
+
 namespace eval rocsa::layout {
     variable cells {ppa_bias ppa5g}
 }
@@ -47,3 +49,111 @@ proc rocsa::layout::main {args} {
 }
 
 rocsa::command layout rocsa::layout::main "draw ppa5g and ppa_bias in Magic, GDS to build/gds"
+
+# hbt wiring
+proc rocsa::layout::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
+proc rocsa::layout::wiring_command {gds cell magic netlist report} {
+    set itf [rocsa::kit_file libs.tech parasitics itf sg13g2_typ.itf]
+    set lyp [rocsa::kit_file libs.tech klayout tech sg13g2.lyp]
+    set command [list [python] [rocsa::path layout hbt_wiring.py] --gds $gds --cell $cell \
+                     --itf $itf --lyp $lyp --report $report]
+    if {$magic ne ""} {
+        lappend command --magic $magic --netlist $netlist
+    }
+    return $command
+}
+
+proc rocsa::layout::wiring {args} {
+    if {[llength $args] > 0} {
+        rocsa::fail "usage: rocsa wiring"
+    }
+    if {[auto_execok signoff] eq ""} {
+        rocsa::fail "signoff is not on the PATH"
+    }
+    set gds [rocsa::path build gds ppa5g.gds]
+    if {![file exists $gds]} {
+        rocsa::fail "no $gds: run rocsa layout first"
+    }
+    set folder [rocsa::path build wired]
+    file mkdir $folder
+    set magic [rocsa::path build extracted ppa5g.spice]
+    file delete $magic [file join $folder ppa5g.spice]
+    set here [pwd]
+    cd [rocsa::path]
+    set status [catch {exec signoff extract signoff/ppa5g.magic.toml ppa5g 2>@1} text]
+    cd $here
+    if {$status || ![file exists $magic]} {
+        rocsa::fail "signoff extract failed: [lindex [split $text \n] end]"
+    }
+    set netlist [file join $folder ppa5g.spice]
+    set command [wiring_command $gds ppa5g $magic $netlist [file join $folder ppa5g.tsv]]
+    if {[catch {exec {*}$command 2>@1} text]} {
+        rocsa::fail [string trim $text]
+    }
+    puts $text
+}
+
+rocsa::command wiring rocsa::layout::wiring "HBT wiring resistance from the GDS, spliced into Magic's extraction of ppa5g (build/wired)"
+
+# row shifts of the wiring, from the values.csv of two sign-off runs
+proc rocsa::layout::read_values {path} {
+    set text [rocsa::read_text $path]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        rocsa::fail "$path: the first line is not row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        lassign $fields row where value unit
+        if {[llength $fields] != 5 || $row eq "" || $where eq "" || ![string is double -strict $value]} {
+            rocsa::fail "$path: cannot read the line '$line'"
+        }
+        dict set values [list $row $where] [list $value $unit]
+    }
+    if {[dict size $values] == 0} {
+        rocsa::fail "$path holds no value"
+    }
+    return $values
+}
+
+proc rocsa::layout::shift_lines {magic wired} {
+    set lines {}
+    set rows {}
+    foreach key [lsort -unique [concat [dict keys $magic] [dict keys $wired]]] {
+        lassign $key row where
+        if {![dict exists $magic $key] || ![dict exists $wired $key]} {
+            set missing [expr {[dict exists $magic $key] ? "wiring" : "Magic"}]
+            rocsa::fail "$row at $where has no value in the run on $missing"
+        }
+        lassign [dict get $magic $key] before unit
+        set after [lindex [dict get $wired $key] 0]
+        set shift [expr {$after - $before}]
+        lappend lines [format "%-28s %-32s %12.4f %12.4f %+10.4f %s" $row $where $before $after $shift $unit]
+        if {![dict exists $rows $row] || abs($shift) > abs([lindex [dict get $rows $row] 1])} {
+            dict set rows $row [list $where $shift $unit]
+        }
+    }
+    lappend lines "" "largest shift of each row"
+    dict for {row found} $rows {
+        lassign $found where shift unit
+        lappend lines [format "%-28s %+10.4f %s at %s" $row $shift $unit $where]
+    }
+    return [linsert $lines 0 [format "%-28s %-32s %12s %12s %10s" row where magic wiring shift]]
+}
+
+proc rocsa::layout::shifts {args} {
+    if {[llength $args] != 2} {
+        rocsa::fail "usage: rocsa shifts MAGIC_VALUES.csv WIRED_VALUES.csv"
+    }
+    lassign $args magic wired
+    puts [join [shift_lines [read_values $magic] [read_values $wired]] \n]
+}
+
+rocsa::command shifts rocsa::layout::shifts "each row's shift between two sign-off runs' spec/values.csv, Magic's extraction alone first"

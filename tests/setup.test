@@ -60,4 +60,18 @@ test setup-no-dpkg {without dpkg-query the packages cannot be checked, which fai
     setup_run no_dpkg {} dpkg-query
 } -result {1 {setup: dpkg-query is not on the PATH, so the Debian packages cannot be checked}}
 
+test setup-check-python {a python without KLayout's R extractor or numpy fails the check and is named} -body {
+    set stub [file join [scratch python_stub] python]
+    rocsa::write_text $stub "#!/bin/sh\nexit 1\n"
+    file attributes $stub -permissions 0755
+    set saved [array get ::env PYTHON_EXE]
+    set ::env(PYTHON_EXE) $stub
+    try {
+        setup_run python --check
+    } finally {
+        unset ::env(PYTHON_EXE)
+        array set ::env $saved
+    }
+} -match glob -result "1 {setup: missing from the PATH: */python(klayout.pex,numpy)}"
+
 finish

@@ -32,12 +32,17 @@ can be run alone:
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
 | `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice` and `twotone.spice`, the last two with probes on every npn13G2 and lv MOS of the schematic netlist |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
+| `rocsa wiring` | `build/wired/ppa5g.spice`: Magic's extraction of ppa5g (`signoff extract signoff/ppa5g.magic.toml ppa5g`) with the resistance of the wires at every npn13G2 terminal, which Magic leaves out, from `layout/hbt_wiring.py` on the GDS, and `build/wired/ppa5g.tsv`, each HBT terminal's wiring resistance to the devices it reaches (`make` runs it after `rocsa layout`) |
+| `rocsa shifts MAGIC.csv WIRED.csv` | prints each row's shift between two sign-off runs' `spec/values.csv`, the first on Magic's extraction alone (`signoff run signoff/ppa5g.magic.toml`), the second with the wiring |
 | `rocsa verify` | runs the sparam and p1db benches and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice, or when the OP1dB verdict (within 2 dB) and the row `rocsa:predict:op1db` of the pending list disagree. It also runs the operating point of the extracted netlist that the sign-off wrote (`--extracted PATH`), prints every budget node's shift at each corner with the largest, and holds the largest shift of a bias node (vb1, vb2 and the bias cell's nets) to 20 mV against the row `rocsa:layout` in the same way (`make test` runs it after the sign-off) |
 
 ## Sign-off
 
 The sign-off is the machine's `signoff` command, configured in `signoff/ppa5g.toml`, which
-includes the locked limits `signoff/ppa5g.limits.toml`. It runs the kit's DRC and LVS, extracts
+includes `signoff/ppa5g.magic.toml` and through it the locked limits `signoff/ppa5g.limits.toml`.
+`signoff/ppa5g.toml` adds one thing: ppa5g is simulated on `build/wired/ppa5g.spice`, Magic's
+extraction with the HBT wiring, and `signoff/ppa5g.magic.toml` alone is the sign-off on Magic's
+extraction as it comes. It runs the kit's DRC and LVS, extracts
 parasitics, runs the benches on the extracted netlists at the three corners and in mismatch
 samples, and holds every figure against the specification. It also checks that the committed
 characterisation table and figure, the sizing and its prediction equal the ones that `make` has
@@ -48,7 +53,7 @@ which `make test` prints, and no release is cut while that file holds a row.
 ## Required tools
 
 Tcl 8.6 with tcllib, Python 3.11 or later (for `tomllib`), GNU make, ngspice 45, gnuplot, xschem 3.4,
-Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2
+Magic 8.3, Netgen, KLayout with its Python module and numpy (`$PYTHON_EXE` or `python3`), the IHP SG13G2
 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. Every make target runs `bin/setup` first. It installs the Debian
 packages that are missing (tcl, tcllib, make, python3, git, rsync, gnuplot-nox) with `apt-get
 install --no-upgrade`, so that no package already there is upgraded or removed, refreshes the
@@ -66,7 +71,7 @@ from the PATH; without root it prints the one command to run as root and fails. 
 | `characterisation/` | the npn13G2 table and its peak-fT picks (written by `rocsa characterise`) |
 | `specs/` | the specification that `rocsa size` sizes against |
 | `design/ppa5g/` | sizing and prediction (written by `rocsa size`), schematics and symbols (written by `rocsa schematic`) |
-| `layout/` | Magic Tcl layout scripts and the GDS post-step |
+| `layout/` | Magic Tcl layout scripts, the GDS post-step and the HBT wiring estimator |
 | `benches/` | bench decks (written by `rocsa benches`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design description and design review |

@@ -178,9 +178,36 @@ label uses a port's name.
 | `xxbias_pg`, `xxbias_qr_e1` ... | a wire of the bias cell's net |
 
 `ppa_bias.tcl` returns one wire of each inner net under the key `nets`, beside its ports: `pg`, `xb`,
-`r1`, `nb`, `ya`, `x`, `y`, `hc`, `t`, `sc`, the sink mirror's `nd`, `ne` and `ng`, and the replica
-emitters `qr_e1` and `qr_e2`. The top cell
+`r1`, `nb`, `ya`, `x`, `y`, `hc`, `t`, `sc`, the sink mirror's `nd`, `ne` and `ng`, the replica
+emitters `qr_e1` and `qr_e2`, and the replica base `vb1r`. The top cell
 labels them `xxbias_<net>`, the flat name that the net takes under the schematic's instance `Xxbias`,
 so that `v(xdut.xxbias.pg)` reaches `xxbias_pg`. Not every tool attaches a label in a parent to a
 child's metal, so `net_label` paints a patch of the same metal inside the shape under each label.
 The patch lies wholly inside existing metal of the net and leaves the merged layers unchanged.
+
+## HBT wiring
+
+Magic joins every terminal of the kit's npn13G2 cell at its net's root node, so its extraction
+holds no resistance between an HBT and the devices that its wires reach. `hbt_wiring.py`
+(KLayout Python, run by `rocsa wiring`) extracts the resistance network of every net that holds
+a live HBT terminal from the GDS with KLayout's R extractor (`klayout.pex`, square counting),
+on Metal1 to TopMetal2 and the vias between them. Sheet resistances (RPSQ) and the resistance of
+a cut (RPV for a cut of AREA) come from the kit's ITF file, and the GDS layers from the kit's
+KLayout layer properties.
+
+The network has a port at every HBT pin (the kit cell's own pin shape, so the walk starts at the
+edge of the kit's metal), at the Metal1 over every contact of a resistor head or MOS strip, at a
+capacitor plate over MIM, and at the net's labels in the top cell. It stops at the contacts, so
+an rsil or rppd keeps its own head contacts in its model and they are not counted twice. A
+contact that lands inside a resistor's body (RES, SalBlock or PolyRes under it) fails, since the
+walk would then run into the resistor. The extractor reaches a polygon port at its centre, so
+each port's own area is cut out of the metal and the port is the 10 nm band round the hole. The
+metal under a via inside the hole stays as part of the port, so the via still counts. The
+network is reduced to its ports, so a trunk that several units share stays one resistor of the
+network and is never put in series with each unit.
+
+The reduced networks replace Magic's resistors on those nets in Magic's netlist. Each HBT terminal
+gets a node of its own (`NET__xNAME_c`), each device terminal keeps Magic's node, and the root
+and Magic's inner nodes of the net stand at the label port. Capacitors stay as Magic wrote them.
+Every net of an HBT terminal must be labelled in the top cell, which is why the bias cell's
+replica base `vb1r` carries a label.
