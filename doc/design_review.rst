@@ -7,7 +7,7 @@ plan's extensions (17 to 24); cases worked on the schematic netlist where the de
 from the plan, that is per-unit degeneration, a four-to-one mirror in the delta-VBE core, a
 two-unit replica at the input current density and the compensation of the replica loop (D1 to
 D7); cases worked on the planned NMOS sink mirror of the bias cell before it was built (N1 to
-N6); and faults found by the sign-off runs of the layout (E1 to E6). Each finding states the
+N6); and faults found by the sign-off runs of the layout (E1 to E8). Each finding states the
 failing case, its severity, what was done, and the test or run that covers it. "Waits" names
 the part of the project that will carry the check once it is built; every such part stands in
 ``signoff/pending``.
@@ -477,3 +477,32 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        then lies in the extracted load path; it was not traced.
      - Rows supply_current_mismatch and op1db; the largest budget node shift that ``rocsa
        verify`` prints.
+   * - E7
+     - Magic joins every npn13G2 terminal at its net's root node, so the extracted netlist held
+       no wiring between an HBT and the devices it reaches, except where the root was a label on
+       that wire. The input emitters, whose label sits on their straps, read 9.77 ohm to their
+       rsil head, about twice what the kit's ITF gives for the strap and the head's two Via1
+       cuts (4.90 ohm). Every other HBT terminal sat at its root: the input collectors and
+       cascode emitters on ``mid_p`` and ``mid_n`` with no resistance at all, and ``qa`` and
+       ``qs`` at the ground pin.
+     - serious
+     - ``rocsa wiring`` extracts the network of every net that holds a live HBT terminal from
+       the GDS with KLayout's R extractor and the ITF values, and replaces Magic's resistors on
+       those nets by it; ppa5g is signed off on that netlist (``extracted``). No spec row
+       breaks. Gain rises 0.23 to 0.53 dB and OP1dB falls by up to 0.36 dB (fast_cold, 0.45 dB
+       over its limit), against a run on Magic's extraction alone (design description, HBT
+       wiring).
+     - Every spec row in the sign-off; tests/hbt_wiring.test (strip, via stack, shared trunk
+       and its splice, resistor body, missing layer, garbled ITF, unreadable GDS, no label),
+       tests/layout.test wiring-writes.
+   * - E8
+     - With E7, ``qa`` and ``qs`` stand on the bias cell's ground, 14 and 22 ohm from the gnd
+       pin, as the cell's NMOS sinks and ``r1`` already did in Magic's extraction (17 to 24 ohm).
+       Every bias node rises with that ground, 16 to 30 mV over the schematic, and ``vb2`` is
+       29.9 mV high at fast_cold, past the 20 mV that ``rocsa verify`` holds.
+     - minor
+     - Open. The spec rows hold, and the whole bias cell moves together. The cell's ground runs
+       on a 0.6 um Metal3 track across the channel and on its 1 um Metal1 ring; which of them
+       carries the drop was not traced. A Metal5 strap over the track is the fix to try. The
+       row ``rocsa:layout`` stays on the pending list.
+     - ``rocsa verify`` in ``make test``, against the row ``rocsa:layout``.

@@ -553,7 +553,8 @@ def analyse(gds, cell_name, itf, lyp):
         device_nets[path] = names
     families = {path: (KIT_NPN.lower() if child.name == KIT_NPN else device_family(child.name))
                 for path, child, trans in devices}
-    return {"hbts": hbts, "nets": results, "device_nets": device_nets, "families": families}
+    return {"hbts": hbts, "nets": results, "device_nets": device_nets, "families": families,
+            "least_ohm": min(conductor["rpsq"] for conductor in tech["stack"])}
 
 
 def destinations(net, port):
@@ -714,8 +715,11 @@ def splice(analysis, magic_path, out_path):
             out.append(" ".join([name] + new_nodes + rest))
         else:
             out.append(" ".join([name] + new_nodes + [model] + rest))
-    added = []
-    count = 0
+    # Branches between the same two nodes are joined, and none is written below one square of
+    # the stack's least sheet resistance: the shared plate of a capacitor bank gives branches of
+    # a fraction of a milliohm, beside which KLU's operating point of the p1db bench failed in
+    # one instance order in eight (bin/op-orderings on the slow_hot run).
+    siemens = {}
     for net in analysis["nets"]:
         keys, y = net["keys"], net["y"]
         for a in range(len(keys)):
@@ -723,11 +727,12 @@ def splice(analysis, magic_path, out_path):
                 g = -y[a, b]
                 if g < LEAST_SIEMENS:
                     continue
-                na, nb = node_of[keys[a]], node_of[keys[b]]
-                if na == nb:
-                    continue
-                added.append(f"Rhw{count} {na} {nb} {1.0 / g:.6g}")
-                count += 1
+                pair = tuple(sorted((node_of[keys[a]], node_of[keys[b]])))
+                if pair[0] != pair[1]:
+                    siemens[pair] = siemens.get(pair, 0.0) + g
+    added = [f"Rhw{count} {a} {b} {max(1.0 / g, analysis['least_ohm']):.6g}"
+             for count, ((a, b), g) in enumerate(siemens.items())]
+    count = len(added)
     ends = [k for k, line in enumerate(out) if line.lower().startswith(".ends")]
     if not ends:
         fail(f"{magic_path} has no .ends")

@@ -159,4 +159,18 @@ test hbt-wiring-live {an HBT with all pins joined passes unlabelled, base and em
     list [outcome {wiring dummy}] [error_of {wiring tied_base_emitter}]
 } -match glob -result "{passes (result: *)} {*the net of q1.C has no label*}"
 
+# the label stands on the head contact, a milliohm from it, and no branch is written below one
+# square of TopMetal2 (0.011 ohm in the kit's ITF)
+test hbt-wiring-least-branch {a branch below one square of the least sheet resistance is written at that square} -body {
+    wiring trunk_long_first -magic [file join $wiring_cases trunk.spice]
+    set wired [file join $scratch_root trunk_long_first wired.spice]
+    set least inf
+    foreach line [split [rocsa::read_text $wired] \n] {
+        if {[regexp {^Rhw\S*\s+\S+\s+\S+\s+(\S+)} $line -> ohm]} {
+            set least [expr {min($least, $ohm)}]
+        }
+    }
+    list $least [branch $wired c c__label0xt2 {}]
+} -result {0.011 0.011}
+
 finish
