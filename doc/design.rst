@@ -246,6 +246,16 @@ mended. In the earlier count the default solver never failed (0 of 120 faulted o
 it ran the faulted slow_hot twotone in 3 min 59 s against KLU's 2 min 6 s. The figures come out as before: the
 faulted slow_hot twotone gives the same OIP3 (15.77108 dBm) with either factor.
 
+The HBT wiring (section Wiring at the HBT terminals) moved that edge. CI's run of commit 6d95dc8
+lost the p1db operating point at slow_hot, and ``bin/op-orderings`` on that run's deck failed on
+3 of 24 orderings. Most of it came from branches of a fraction of a milliohm between the ports
+of a capacitor bank's shared plate: written at 20 mOhm, none of 24 failed. The wiring is now
+written with no branch below one square of TopMetal2 (0.011 ohm). With the ppa5g subcircuit of
+commit 9d4f678 in the decks of that run, 40 orderings (seeds 0 to 39) of p1db at every corner
+and of twotone at typical and fast_cold all converge, and twotone at slow_hot fails on 2 of 40
+(seeds 27 and 32), against 1 of 80 on Magic's extraction in the count above. The slow_hot
+operating point stays near the edge, and the wiring has not made it safer.
+
 The p1db bench takes the small-signal gain at -30 dBm. A drive of 0 dBm must compress the gain
 by 1 dB or more, or it is raised by 3 dB at most three times. Eight bisection steps in the
 drive's decibels then narrow the bracket, and the drive where the bracket's straight line
@@ -430,3 +440,92 @@ body and ``qa``, in place of about 250 ohm with the earlier four strips joined o
 an earlier sizing of this change (not a commit of main), ``vb2`` of the extracted netlist lay
 within 5 mV of the schematic's at typical, slow_hot and fast_cold; with the present sizing it
 lies 4.7, 2.9 and 9.0 mV below it (``rocsa verify`` in the run at commit 375657e).
+
+Wiring at the HBT terminals
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic joins every npn13G2 terminal at its net's root node, so its extraction holds no wiring
+between an HBT and the devices that its wires reach, except where the root is a label on that
+wire. ``rocsa wiring`` (run by ``make``) extracts the resistance network of every net that holds
+a live HBT terminal from the GDS with KLayout's R extractor, with the sheet and via resistances
+of the kit's ITF file, and replaces Magic's resistors on those nets by it
+(``layout/hbt_wiring.py``, described in ``layout/README.md``). Each walk starts at the edge of the
+kit cell's pin and stops at the contacts of a resistor head or MOS strip or at a capacitor
+plate, so the rsil and rppd models keep their own head contacts. ppa5g is signed off on that
+netlist (``signoff/ppa5g.toml``, key ``extracted``), and ``signoff/ppa5g.magic.toml`` is the same
+sign-off on Magic's extraction alone.
+
+The resistance from each terminal to the devices that it reaches, with the other ports of its
+net open, from ``build/wired/ppa5g.tsv`` at commit 9d4f678:
+
+==================================  ========  =====================================  ============
+terminal                            units     reaches                                ohm
+==================================  ========  =====================================  ============
+input emitter                       40        its own rsil head                      4.90
+input collector                     40        the cascode emitters of its half       4.3 to 7.1
+input base                          40        ``rt`` and the input cmims              13.0 to 22.3
+cascode emitter                     12        the input collectors of its half       10.2 to 11.2
+cascode collector                   12        the load and the output cmims          5.2 to 7.1
+cascode base                        12        ``vb2``'s devices                       3.3 to 3.8
+``qb`` collector (bias)             16        ``qd1``'s emitter                       51.4 to 58.8
+``qr`` base (bias)                  2         ``rrb``                                 55.1 to 56.8
+``qd2`` emitter (bias)              1         the devices on ``nb``                   41.2
+``qs`` emitter (bias)               1         the devices on gnd                     20.4
+==================================  ========  =====================================  ============
+
+The largest of each kind lies in the bias cell, where the currents are tens of microamperes:
+58.8 ohm at a ``qb`` collector, 56.8 ohm at a ``qr`` base and 41.2 ohm at the ``qd2`` emitter. In
+the driver the largest are 7.1 ohm at a collector, 22.3 ohm at an input base and 11.2 ohm at a
+cascode emitter. The input emitters read 4.90 ohm to their rsil head, where Magic's extraction
+gave 9.77 ohm from the label on the strap. Most of it is the head's two Via1 cuts, 4.5 ohm in
+parallel at the ITF's 9 ohm a cut, which Magic's figure counts at about one cut. From the
+rsil's far head to the gnd pin the network reads 4.9 ohm against Magic's 9.9 ohm for the same
+reason, so the wiring between each 40 ohm unit's emitter and the gnd pin falls from about 20 to
+about 10 ohm.
+
+Every row holds on the wired netlist. Its shifts against Magic's extraction alone, from
+``rocsa shifts`` on the clean-clone sign-off run of commit 9d4f678 (``make test``, whose spec group
+is open only on the startup row) and a run of ``signoff run signoff/ppa5g.magic.toml --only
+spec`` on a clone of commit 6d95dc8, whose layout is the same, are (Magic, then wired):
+
+=========================  ===============  ===============  ===============  ==========
+row                        typical          slow_hot         fast_cold        limit
+=========================  ===============  ===============  ===============  ==========
+gain (dB)                  12.82, 13.16     11.11, 11.34     14.96, 15.50     10 min
+op1db (dBm)                4.09, 4.00       4.49, 4.40       3.81, 3.45       3 min
+oip3 (dBm)                 14.75, 15.10     13.90, 14.11     15.28, 15.69     13 min
+im3_slope                  2.976, 2.964     2.962, 2.961     2.974, 2.991     2.7 to 3.3
+supply_current (mA)        14.38, 14.44     12.85, 12.83     16.16, 16.36     20 max
+vce_peak (V)               0.967, 0.951     0.989, 0.977     0.959, 0.940
+stability                  1.549, 1.514     1.528, 1.498     1.586, 1.541     1.001 min
+stability_common_mode      1.349, 1.291     1.373, 1.318     1.336, 1.269     1.001 min
+mos_voltage (V)            1.044, 1.031     1.135, 1.122     1.039, 1.023     1.5 max
+gain_flatness (dB)         0.105, 0.112     0.131, 0.136     0.082, 0.091     1 max
+gain_flatness_6e (dB)      0.310, 0.328     0.380, 0.396     0.246, 0.270     1 max
+input_match (dB)           -9.20, -9.10     -8.72, -8.66     -9.72, -9.52     -10 (stretch)
+supply_current_driven      18.66, 18.79     17.81, 17.80     19.89, 19.97     20 (stretch)
+=========================  ===============  ===============  ===============  ==========
+
+The supply current with each corner's models at -40, 27 and 80 C moves by -0.02 to +0.21 mA, and
+the largest of 60 mismatch samples rises from 18.61 to 18.73 mA. The least gain of 30 mismatch
+samples rises from 12.23 to 12.53 dB at typical and from 10.49 to 10.68 dB at slow_hot, and the
+gain imbalance at 3 sigma from 0.34 to 0.40 dB (stretch, 0.5 dB). The gain rises because the
+emitter wiring is about half of what Magic gave, and OP1dB at fast_cold, which falls 0.36 dB, keeps
+0.45 dB of margin. Common-mode mu falls by about 0.06 at every corner. The cascode emitters now
+see 10 to 11 ohm of wiring where Magic put them at the ``mid_p`` and ``mid_n`` root, but which part
+of the wiring moves mu was not traced.
+
+``rocsa verify`` in the same run puts the bias nodes -20 to +30 mV from the schematic (``vb2``
++29.5 mV at fast_cold, past its 20 mV, where the run at commit 375657e read 9.0 mV). ``qa`` and
+``qs`` now stand on the bias cell's own ground, 14 and 22 ohm from the gnd pin, as its NMOS sinks
+and ``r1`` already did in Magic's extraction, which is the likely cause; no run with that ground
+shorted was made. No row is touched, and the row ``rocsa:layout`` stays on the pending list
+(design review finding E8).
+
+With the degeneration shorted (tests/faults/shorted_degeneration.patch) the wired netlist keeps
+the straps and the ground bus between the input emitters and the gnd pin, where Magic's put
+every emitter at the pin. In the same run OIP3 reads 7.28 dBm at fast_cold with an IM3 slope of
+2.5, and 17.54 and 16.97 dBm at typical and slow_hot with slopes of 4.5 and 4.0, which are no
+intercepts, so the oip3 row fails at fast_cold alone. The faulted driver draws 22.17 mA at
+fast_cold, and a second entry of the same patch (``shorted_degeneration_current``) holds it to
+the supply_current row.

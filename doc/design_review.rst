@@ -490,19 +490,21 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        the GDS with KLayout's R extractor and the ITF values, and replaces Magic's resistors on
        those nets by it; ppa5g is signed off on that netlist (``extracted``). No spec row
        breaks. Gain rises 0.23 to 0.53 dB and OP1dB falls by up to 0.36 dB (fast_cold, 0.45 dB
-       over its limit), against a run on Magic's extraction alone (design description, HBT
-       wiring).
+       over its limit) against a run on Magic's extraction alone (design description, Wiring
+       at the HBT terminals, clean-clone run at commit 9d4f678).
      - Every spec row in the sign-off; tests/hbt_wiring.test (strip, via stack, shared trunk
        and its splice, resistor body, missing layer, garbled ITF, unreadable GDS, no label),
        tests/layout.test wiring-writes.
    * - E8
      - With E7, ``qa`` and ``qs`` stand on the bias cell's ground, 14 and 22 ohm from the gnd
        pin, as the cell's NMOS sinks and ``r1`` already did in Magic's extraction (17 to 24 ohm).
-       Every bias node rises with that ground, 16 to 30 mV over the schematic, and ``vb2`` is
-       29.9 mV high at fast_cold, past the 20 mV that ``rocsa verify`` holds.
+       The bias nodes move -20 to +30 mV from the schematic, and ``vb2`` is 29.5 mV high at
+       fast_cold, past the 20 mV that ``rocsa verify`` holds (9.0 mV in the run at commit
+       375657e). That ground is the likely cause; it was not proven by a run with it shorted.
      - minor
-     - Open. The spec rows hold, and the whole bias cell moves together. The cell's ground runs
-       on a 0.6 um Metal3 track across the channel and on its 1 um Metal1 ring; which of them
-       carries the drop was not traced. A Metal5 strap over the track is the fix to try. The
-       row ``rocsa:layout`` stays on the pending list.
-     - ``rocsa verify`` in ``make test``, against the row ``rocsa:layout``.
+     - Open. Every spec row holds. The cell's ground runs on a 0.6 um Metal3 track across the
+       channel and on its 1 um Metal1 ring; which of them carries the drop was not traced. A
+       Metal5 strap over the track is the fix to try. The row ``rocsa:layout`` stays on the
+       pending list.
+     - ``rocsa verify`` in ``make test``, against the row ``rocsa:layout`` (clean-clone run at
+       commit 9d4f678).
