@@ -69,6 +69,51 @@ proc branch {path first second aliases} {
     return [expr {1.0 / $siemens}]
 }
 
+# ohm between two nodes through every added wiring resistor, the other nodes left open
+proc resistance {path first second} {
+    package require math::linearalgebra
+    set neighbours [dict create]
+    foreach line [split [rocsa::read_text $path] \n] {
+        if {[regexp {^Rhw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b ohm]} {
+            dict lappend neighbours $a [list $b $ohm]
+            dict lappend neighbours $b [list $a $ohm]
+        }
+    }
+
+    # the nodes that first reaches, second grounded
+    set nodes [dict create]
+    set queue [list $first]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue node]
+        if {$node eq $second || [dict exists $nodes $node] || ![dict exists $neighbours $node]} {
+            continue
+        }
+        dict set nodes $node [dict size $nodes]
+        foreach pair [dict get $neighbours $node] {
+            lappend queue [lindex $pair 0]
+        }
+    }
+    if {![dict exists $nodes $first]} {
+        error "no wiring resistor reaches $first in $path"
+    }
+
+    set size [dict size $nodes]
+    set matrix [math::linearalgebra::mkMatrix $size $size 0.0]
+    dict for {node row} $nodes {
+        foreach pair [dict get $neighbours $node] {
+            lassign $pair other ohm
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + 1.0 / $ohm}]
+            if {$other ne $second} {
+                set column [dict get $nodes $other]
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - 1.0 / $ohm}]
+            }
+        }
+    }
+    set current [math::linearalgebra::mkVector $size 0.0]
+    lset current [dict get $nodes $first] 1.0
+    return [lindex [math::linearalgebra::solveGauss $matrix $current] [dict get $nodes $first]]
+}
+
 proc largest_collector {output} {
     if {![regexp -line {largest C wiring \S+ ohm \(([^,]+),} $output -> device]} {
         return "no largest C line in: $output"
@@ -115,6 +160,19 @@ test hbt-wiring-trunk-splice {the spliced netlist holds the delta of the shared 
         [close_to [branch $wired c__xq1_c c__label0xt2 $aliases] [expr {$sum / 6.6}] 0.05] \
         [close_to [branch $wired c__xq2_c c__label0xt2 $aliases] [expr {$sum / 13.2}] 0.05]
 } -result {ok ok ok}
+
+# three 0.16 um cuts at the ITF's 15 ohm a cut in parallel, as on the kit's 1 um rsil: 5.00 ohm
+# from the head's metal, where the label c stands, to the body. The metal from the pin to the
+# first cut lies in series, and the report gives the whole.
+test hbt-wiring-head-contacts {the wired netlist holds the head's cuts between the collector and the resistor body} -body {
+    wiring head_cuts -magic [file join $wiring_cases head_cuts.spice]
+    set wired [file join $scratch_root head_cuts wired.spice]
+    lassign [reported head_cuts q1 C] to ohm
+    set metal [resistance $wired c__xq1_c c]
+    list $to [close_to [resistance $wired c c__label0xt1] 5.00 0.02] \
+        [close_to [resistance $wired c__xq1_c c__label0xt1] [expr {$metal + 5.00}] 0.01] \
+        [close_to $ohm [expr {$metal + 5.00}] 0.01]
+} -result {device ok ok ok}
 
 test hbt-wiring-head {a contact over the resistor body fails} -body {
     wiring head_over

@@ -31,6 +31,7 @@ class Case:
         self.top = self.layout.create_cell(TOP)
         self.npn = None
         self.rsil = None
+        self.rsil_cuts = None
         self.cmim = None
 
     def layer(self, name):
@@ -62,12 +63,13 @@ class Case:
             end = trans * db.DPoint(left - 1.75, (bottom + top) / 2)
             self.label("Metal1.text", net, end.x, end.y)
 
-    def rsil_cell(self, overlap=-0.25):
+    def rsil_cell(self, overlap=-0.25, poly=True):
         """A resistor with its heads at x 0..0.5 and 5.5..6; the RES marker reaches `overlap`
         into each head contact (negative: a gap between them)."""
         if self.rsil is None:
             self.rsil = self.layout.create_cell("rsil_w1_l4")
-            self.box(self.rsil, "GatPoly", -0.25, -0.5, 6.25, 0.5)
+            if poly:
+                self.box(self.rsil, "GatPoly", -0.25, -0.5, 6.25, 0.5)
             self.box(self.rsil, "RES", 0.5 - overlap, -0.5, 5.5 + overlap, 0.5)
             for left in (0.0, 5.5):
                 self.box(self.rsil, "Cont", left, -0.25, left + 0.5, 0.25)
@@ -77,6 +79,19 @@ class Case:
     def place_rsil(self, name, trans, **options):
         instance = self.top.insert(db.DCellInstArray(self.rsil_cell(**options).cell_index(), trans))
         instance.set_property(61, name)
+
+    def rsil_cuts_cell(self):
+        """A resistor whose heads hold three 0.16 um cuts in a row, as the kit's 1 um rsil does,
+        under Metal1 pads at x 0..0.98 and 5.52..6.5, the cuts 0.07 um in from each pad end."""
+        if self.rsil_cuts is None:
+            self.rsil_cuts = self.layout.create_cell("rsil_w1_l4p4")
+            self.box(self.rsil_cuts, "GatPoly", -0.07, -0.5, 6.57, 0.5)
+            self.box(self.rsil_cuts, "RES", 1.05, -0.5, 5.45, 0.5)
+            for pad in (0.0, 5.52):
+                self.box(self.rsil_cuts, "Metal1", pad, -0.25, pad + 0.98, 0.25)
+                for left in (0.07, 0.41, 0.75):
+                    self.box(self.rsil_cuts, "Cont", pad + left, -0.08, pad + left + 0.16, 0.08)
+        return self.rsil_cuts
 
     def cmim_cell(self):
         """A capacitor whose Metal5 plate covers MIM from 0 to 5 um."""
@@ -95,14 +110,26 @@ class Case:
         self.layout.write(path, options)
 
 
-def strip(length, labelled=True):
+def strip(length, labelled=True, poly=True):
     """C pin, a straight strip of `length`, the head contact of a resistor."""
     case = Case()
     case.place_npn("q1", db.DTrans(), "b1", "e1")
     case.metal1(0.0, -0.25, length, 0.25)
-    case.place_rsil("r1", db.DTrans(db.DVector(length, 0.0)))
+    case.place_rsil("r1", db.DTrans(db.DVector(length, 0.0)), poly=poly)
     if labelled:
         case.label("Metal1.text", "c", length + 0.25, 0.0)
+    return case
+
+
+def head_cuts(length):
+    """C pin, a straight strip of `length`, the three-cut head of a resistor labelled on its middle cut."""
+    case = Case()
+    case.place_npn("q1", db.DTrans(), "b1", "e1")
+    case.metal1(0.0, -0.25, length, 0.25)
+    instance = case.top.insert(db.DCellInstArray(case.rsil_cuts_cell().cell_index(),
+                                                 db.DTrans(db.DVector(length, 0.0))))
+    instance.set_property(61, "r1")
+    case.label("Metal1.text", "c", length + 0.49, 0.0)
     return case
 
 
@@ -155,6 +182,8 @@ def main(folder):
     cases = {
         "strip": strip(20.0),
         "unlabelled": strip(20.0, labelled=False),
+        "no_poly": strip(20.0, poly=False),
+        "head_cuts": head_cuts(20.0),
         "via_stack": via_stack(),
         "trunk_long_first": trunk(60.0, 30.0, 40.0),
         "trunk_long_second": trunk(30.0, 60.0, 40.0),
