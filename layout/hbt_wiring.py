@@ -25,6 +25,9 @@ TERMINALS = ["C", "B", "E"]
 # kit model of each device cell family that layout/devices.tcl names
 FAMILIES = {"rsil": "rsil", "rppd": "rppd", "rhigh": "rhigh", "cmim": "cap_cmim",
             "pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
+# Magic writes these with postsim=1, which takes the head contacts out of the kit's model, so
+# the network carries each head's cuts from its Metal1 to the device's node
+RESISTORS = ["rsil", "rppd", "rhigh"]
 # pins that are the substrate or the body, not a metal terminal
 SUBSTRATE_PINS = {"rsil": [2], "rppd": [2], "rhigh": [2], "sg13_lv_pmos": [3], "sg13_lv_nmos": [3],
                   "npn13g2": [3]}
@@ -99,8 +102,13 @@ def technology(itf, lyp):
         name, (_, _, area, rpv) = found[0]
         cuts.append({"name": name, "lower": lower, "upper": upper, "area": area, "rpv": rpv,
                      "layers": [pair(name + ".drawing")]})
-    marks = {name: pair(name + ".drawing") for name in ["Cont", "MIM"] + BODY_LAYERS}
-    return {"stack": stack, "cuts": cuts, "marks": marks}
+    found = [value for value in vias.values() if value[0] == "GatPoly" and value[1] == STACK[0]]
+    if len(found) != 1:
+        fail(f"{itf} has {len(found)} contacts from GatPoly to {STACK[0]}, not one")
+    _, _, area, rpv = found[0]
+    contact = {"area": area, "rpv": rpv}
+    marks = {name: pair(name + ".drawing") for name in ["Cont", "GatPoly", "MIM"] + BODY_LAYERS}
+    return {"stack": stack, "cuts": cuts, "contact": contact, "marks": marks}
 
 
 # layout
@@ -251,12 +259,15 @@ def dbox(box_um, dbu):
 
 
 def device_ports(extraction, devices, tech):
-    """{device path: [(conductor, box um, kind)]} of every device terminal, in the top cell's um:
-    the Metal1 over each contact of a resistor head or MOS strip, a capacitor's plates."""
+    """{device path: [(conductor, box um, kind, siemens)]} of every device terminal, in the top
+    cell's um: the Metal1 over each contact of a resistor head or MOS strip, a capacitor's plates.
+    siemens is a resistor head cut's own conductance at the ITF's contact value, else None."""
     layout = extraction.layout
     ports = {}
     cont = layer_index(layout, tech["marks"]["Cont"])
+    poly = layer_index(layout, tech["marks"]["GatPoly"])
     mim = layer_index(layout, tech["marks"]["MIM"])
+    contact = tech["contact"]
     body = db.Region()
     for name in BODY_LAYERS:
         body += extraction.marks[name]
@@ -279,19 +290,25 @@ def device_ports(extraction, devices, tech):
                 if box.empty():
                     continue
                 inner = box & plates
-                found.append((conductor, inner.transformed(trans), "plate"))
+                found.append((conductor, inner.transformed(trans), "plate", None))
         else:
             if cont is None:
                 fail(f"the GDS has no Cont layer under the device {path}")
-            iterator = cell.begin_shapes_rec(cont)
-            while not iterator.at_end():
-                box = iterator.shape().dbbox().transformed(iterator.dtrans()).transformed(trans)
-                found.append(("Metal1", box, "contact"))
-                iterator.next()
+            cuts = db.Region(cell.begin_shapes_rec(cont)).merged()
+            heads = db.Region(cell.begin_shapes_rec(poly)) if poly is not None else db.Region()
+            for cut in cuts.each():
+                box = cut.bbox().to_dtype(layout.dbu).transformed(trans)
+                siemens = None
+                if family in RESISTORS:
+                    if heads.interacting(db.Region(cut)).is_empty():
+                        fail(f"a contact of {path} at ({box.center().x:.3f}, {box.center().y:.3f}) um "
+                             "has no GatPoly under it")
+                    siemens = cut.area() * layout.dbu ** 2 / (contact["rpv"] * contact["area"])
+                found.append(("Metal1", box, "contact", siemens))
         ports[path] = found
     # a contact inside a resistor's body: the walk would reach into the resistor
     for path, found in ports.items():
-        for conductor, box, kind in found:
+        for conductor, box, kind, siemens in found:
             if kind == "contact" and not (body & db.Region(dbox(box, layout.dbu))).is_empty():
                 fail(f"a contact of {path} at ({box.center().x:.3f}, {box.center().y:.3f}) um lies "
                      "inside a resistor's body: the walk would reach into the resistor")
@@ -443,6 +460,27 @@ def reduce(y, ports):
         fail("an inner node of the wiring is floating")
 
 
+def add_contacts(keys, y, contacts):
+    """The network with each key of contacts moved behind its conductance: the key's port
+    becomes the head's Metal1, an inner node that is eliminated, and the key stands at the
+    device's node on the far side of the cuts."""
+    metal = [keys.index(key) for key in contacts]
+    if not metal:
+        return keys, y
+    size = len(keys)
+    full = np.zeros((size + len(metal), size + len(metal)))
+    full[:size, :size] = y
+    for offset, (key, siemens) in enumerate(contacts.items()):
+        a, b = keys.index(key), size + offset
+        full[a, a] += siemens
+        full[b, b] += siemens
+        full[a, b] -= siemens
+        full[b, a] -= siemens
+    order = [k for k in range(size) if k not in metal] + list(range(size, size + len(metal))) + metal
+    new_keys = [keys[k] for k in range(size) if k not in metal] + list(contacts)
+    return new_keys, reduce(full[np.ix_(order, order)], len(new_keys))
+
+
 def resistance_to(y, source, sinks):
     """Resistance from port source to the ports sinks joined, the other ports left open."""
     sinks = list(sinks)
@@ -527,26 +565,30 @@ def analyse(gds, cell_name, itf, lyp):
                     ports.append((port_key, conductor, placed))
                     hbt_keys.append(port_key)
         device_keys = []
+        contacts = {}
         for path, found in dports.items():
-            for conductor, box, kind in found:
+            for conductor, box, kind, siemens in found:
                 pnet = extraction.net_at(conductor, box.center())
                 if pnet is not None and pnet.cluster_id == key:
                     port_key = ("device", path, name)
                     ports.append((port_key, conductor, box))
                     if port_key not in device_keys:
                         device_keys.append(port_key)
+                    if siemens is not None:
+                        contacts[port_key] = contacts.get(port_key, 0.0) + siemens
         vertices = [(("label", name), conductor, point) for conductor, point in label_points[key]]
         keys, y = extract_net(extraction, net, ports, vertices)
         missing = [k for k in hbt_keys if k not in keys]
         if missing:
             fail(f"the pin of {missing[0][1]}.{missing[0][2]} is not on the metal of net {name}")
+        keys, y = add_contacts(keys, y, {k: g for k, g in contacts.items() if k in keys})
         results.append({"name": name, "keys": keys, "y": y, "hbt": hbt_keys,
                         "devices": [k for k in device_keys if k in keys]})
     # other nets of each device, by name, for matching against the netlist
     device_nets = {}
     for path, found in dports.items():
         names = set()
-        for conductor, box, kind in found:
+        for conductor, box, kind, siemens in found:
             pnet = extraction.net_at(conductor, box.center())
             if pnet is not None:
                 names.add(net_name(pnet) or "?")

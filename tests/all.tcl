@@ -3,7 +3,7 @@ package require tcltest 2.5
 
 # tests that fail on a known fault of the product; they run, but their failure does not fail the
 # suite, and one that passes must be taken off the list
-set known_misses {hbt-wiring-head-contacts}
+set known_misses {}
 
 # three test files at once keeps ngspice to three runs, because each file runs its decks in turn
 set parallel 3

@@ -197,14 +197,18 @@ KLayout layer properties.
 
 The network has a port at every HBT pin (the kit cell's own pin shape, so the walk starts at the
 edge of the kit's metal), at the Metal1 over every contact of a resistor head or MOS strip, at a
-capacitor plate over MIM, and at the net's labels in the top cell. It stops at the contacts, so
-an rsil or rppd keeps its own head contacts in its model and they are not counted twice. A
-contact that lands inside a resistor's body (RES, SalBlock or PolyRes under it) fails, since the
-walk would then run into the resistor. The extractor reaches a polygon port at its centre, so
-each port's own area is cut out of the metal and the port is the 10 nm band round the hole. The
-metal under a via inside the hole stays as part of the port, so the via still counts. The
-network is reduced to its ports, so a trunk that several units share stays one resistor of the
-network and is never put in series with each unit.
+capacitor plate over MIM, and at the net's labels in the top cell. The walk stops at the contacts.
+Magic writes every rsil, rppd and rhigh with `postsim=1`, which takes the head contacts out of the
+kit's model, so each resistor head's Metal1 is joined to the device's node through the head's cuts
+in parallel, each at the ITF's value for a contact from GatPoly to Metal1 (15 ohm for a 0.16 um cut,
+scaled by the cut's area). The head's Metal1 is then an inner node of the network. A cut of a
+resistor with no GatPoly under it fails. The contacts of a MOS strip are not counted. The largest
+MOS current on a rewired net is the replica mirror's, about 0.7 mA. A contact that lands inside a
+resistor's body (RES, SalBlock or PolyRes under it) fails, since the walk would then run into the
+resistor. The extractor reaches a polygon port at its centre, so each port's own area is cut out of
+the metal and the port is the 10 nm band round the hole. The metal under a via inside the hole stays
+as part of the port, so the via still counts. The network is reduced to its ports, so a trunk that
+several units share stays one resistor of the network and is never put in series with each unit.
 
 The reduced networks replace Magic's resistors on those nets in Magic's netlist. Each HBT terminal
 gets a node of its own (`NET__xNAME_c`), each device terminal keeps Magic's node, and the root
