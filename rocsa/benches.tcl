@@ -1,5 +1,5 @@
 namespace eval rocsa::benches {
-    variable benches {dc sparam p1db twotone}
+    variable benches {dc sparam p1db twotone twotone_fine}
     variable figures {
         dc {icc_ma}
         sparam {
@@ -11,13 +11,18 @@ namespace eval rocsa::benches {
             icc_driven_ma
         }
         twotone {settle_worst_pct tone_dbm im3_dbm oip3_dbm im3_slope}
+        twotone_fine {settle_worst_pct tone_dbm im3_dbm oip3_dbm im3_slope}
     }
     variable titles {
         dc "* ppa5g quiescent supply current"
         sparam "* ppa5g mixed-mode s-parameters and stability"
         p1db "* ppa5g single-tone compression at 5.5 GHz"
         twotone "* ppa5g coherent two-tone intermodulation at 5.45 and 5.55 GHz"
+        twotone_fine "* ppa5g coherent two-tone intermodulation at 5.45 and 5.55 GHz, reltol 1e-6"
     }
+
+    # decks that share another's body and differ only in their options
+    variable bodies {twotone_fine twotone}
 
     # the transient benches solve with KLU, about six times faster than the default solver on an
     # extracted netlist. KLU's operating point failed at slow_hot on one of four extractions with
@@ -29,6 +34,7 @@ namespace eval rocsa::benches {
     variable options {
         p1db ".options klu pivrel=0.1 gminfactor=5"
         twotone ".options klu pivrel=0.1 gminfactor=5"
+        twotone_fine ".options klu pivrel=0.1 gminfactor=5 reltol=1e-6"
     }
 
     # band plan of the driver, in Hz
@@ -136,10 +142,12 @@ proc rocsa::benches::deck {bench setup} {
             rocsa::fail "bench $bench: no $key given"
         }
     }
-    if {$bench eq "p1db"} {
+    variable bodies
+    set body_of [expr {[dict exists $bodies $bench] ? [dict get $bodies $bench] : $bench}]
+    if {$body_of eq "p1db"} {
         set body [p1db_body [kit_devices [netlist_path [dict get $setup netlist]]]]
     } else {
-        set body [${bench}_body]
+        set body [${body_of}_body]
     }
     set lines [concat [header $bench $setup] $body]
     return [join $lines \n]\n

@@ -126,6 +126,18 @@ foreach bench $rocsa::benches::benches {
     } -result {}
 }
 
+test decks-twotone-fine {the fine two-tone deck is the two-tone deck with reltol 1e-6 and its own title} -body {
+    set coarse [split [rocsa::benches::deck twotone [setup_typical]] \n]
+    set fine [split [rocsa::benches::deck twotone_fine [setup_typical]] \n]
+    set differ {}
+    foreach a $coarse b $fine {
+        if {$a ne $b} {
+            lappend differ $b
+        }
+    }
+    list [llength $coarse] [expr {[llength $fine] == [llength $coarse]}] $differ
+} -match glob -result {* 1 {{* reltol 1e-6} {.options klu pivrel=0.1 gminfactor=5 reltol=1e-6}}}
+
 test decks-masked {masked names the ngspice function, not a Tcl array} -body {
     rocsa::benches::masked vecmin gain in_band
 } -result {vecmin(gain*in_band + 1e30*(1 - in_band))}

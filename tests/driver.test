@@ -15,8 +15,8 @@ test driver-netlist-hierarchy {the driver's netlist holds ppa_bias as a subcircu
 } -result {ppa5g ppa_bias}
 
 # the p1db bench prints every figure on the same netlist in verify.test, which needs its OP1dB,
-# so it is not run twice
-foreach bench [lsearch -all -inline -not -exact $rocsa::benches::benches p1db] {
+# so it is not run twice; twotone_fine is the twotone deck with a tighter reltol (decks.test)
+foreach bench [lsearch -all -inline -not -regexp $rocsa::benches::benches {^(p1db|twotone_fine)$}] {
     test driver-bench-$bench "the $bench bench prints every figure on the driver" -body {
         set figures [rocsa::benches::run $bench $netlist [typical] [run_name $bench]]
         lsort [dict keys $figures]

@@ -30,7 +30,7 @@ can be run alone:
 | `rocsa size specs/ppa5g.tcl` | `design/ppa5g/sizing.tcl` and `design/ppa5g/prediction.tsv` from the specification, the characterisation, the kit's device values at every corner and the locked limits, and prints the corner budget (`--out FOLDER` writes them there, as `make` does in `build/size`) |
 | `rocsa relations` | prints the cascode peak-voltage, conduction-angle, subcarrier and bond-wire relations |
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
-| `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice` and `twotone.spice`, the last two with probes on every npn13G2 and lv MOS of the schematic netlist |
+| `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice`, `twotone.spice` and `twotone_fine.spice` (the two-tone deck at reltol 1e-6, for the OIP3 row with the slow models at -40 C), with probes in the p1db deck on every npn13G2 and lv MOS of the schematic netlist |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
 | `rocsa wiring` | `build/wired/ppa5g.spice`: Magic's extraction of ppa5g (`signoff extract signoff/ppa5g.magic.toml ppa5g`) with the resistance of the wires at every npn13G2 terminal, which Magic leaves out, from `layout/hbt_wiring.py` on the GDS, and `build/wired/ppa5g.tsv`, each HBT terminal's wiring resistance to the devices it reaches (`make` runs it after `rocsa layout`) |
 | `rocsa shifts MAGIC.csv WIRED.csv` | prints each row's shift between two sign-off runs' `spec/values.csv`, the first on Magic's extraction alone (`signoff run signoff/ppa5g.magic.toml`), the second with the wiring |
