@@ -48,9 +48,13 @@ set vce_saturation 0.2
 set cascode_peak_ratio 2
 
 # levers, in the order they are tried: {start last step}; input units go in fours, so that each
-# common-centroid row holds whole ABBA groups of both halves
-set input_units {auto 28 4}
-set degeneration_ohm {2.0 1.4 0.2}
+# common-centroid row holds whole ABBA groups of both halves. The layout puts about 20 ohm of
+# wiring and head contacts in series with each unit's rsil, and with 2.0 ohm per half OIP3 with
+# the slow models at -40 C fell short of 13 dBm after extraction, so the degeneration starts at
+# 1.6 ohm. The input units start at the 20 of that layout, because from the count at the
+# peak-fT density the search would stop at 16.
+set input_units {20 28 4}
+set degeneration_ohm {1.6 1.0 0.2}
 set cascode_base_v {1.75 1.55 0.05}
 set load_ohm {130 170 10}
 set steps 40

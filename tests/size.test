@@ -36,7 +36,7 @@ set spec_count 0
 
 test spec-good {the committed specification loads, with its margins and levers} -body {
     list [dict get $spec margins gain_db] [dict get $spec input_units] [dict get $spec cascode_base_v]
-} -result {1.0 {auto 28 4} {1.75 1.55 0.05}}
+} -result {1.0 {20 28 4} {1.75 1.55 0.05}}
 
 test spec-missing {a missing specification file fails} -body {
     outcome {rocsa::size::load_spec [file join [scratch none] ppa5g.tcl]}
@@ -189,7 +189,7 @@ test levers-order {a short gain moves the input units, then the degeneration, th
         }
     }
     set steps
-} -result {28/1.6/160 28/1.4/160 28/1.4/170 none}
+} -result {28/1.6/160 28/1.4/160 28/1.2/160 28/1.0/160 28/1.0/170 none}
 
 test levers-compression {a short OP1dB or peak VCE lowers the cascode base down to its last value} -body {
     set levers {input_units 18 degeneration_ohm 2.0 cascode_base_v 1.6 load_ohm 130 cascode_units 6}

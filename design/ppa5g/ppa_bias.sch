@@ -207,7 +207,7 @@ N 980 690 980 710 {lab=r1}
 C {devices/lab_pin.sym} 980 710 0 1 {name=l87 sig_type=std_logic lab=r1}
 N 980 660 1000 660 {lab=gnd}
 C {devices/lab_pin.sym} 1000 660 0 1 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1280 660 0 0 {name=r1 model=rsil spiceprefix=X b=0 w=0.5u l=174.37u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 1280 660 0 0 {name=r1 model=rsil spiceprefix=X b=0 w=0.5u l=174.36u m=1 body=gnd}
 N 1280 630 1280 610 {lab=r1}
 C {devices/lab_pin.sym} 1280 610 0 1 {name=l89 sig_type=std_logic lab=r1}
 N 1280 690 1280 710 {lab=gnd}
@@ -465,7 +465,7 @@ N 980 1790 980 1810 {lab=qr_e1}
 C {devices/lab_pin.sym} 980 1810 0 1 {name=l201 sig_type=std_logic lab=qr_e1}
 N 980 1760 1000 1760 {lab=gnd}
 C {devices/lab_pin.sym} 1000 1760 0 1 {name=l202 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1280 1760 0 0 {name=rrdeg_1 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 1280 1760 0 0 {name=rrdeg_1 model=rsil spiceprefix=X b=0 w=1u l=3.35u m=1 body=gnd}
 N 1280 1730 1280 1710 {lab=qr_e1}
 C {devices/lab_pin.sym} 1280 1710 0 1 {name=l203 sig_type=std_logic lab=qr_e1}
 N 1280 1790 1280 1810 {lab=gnd}
@@ -479,7 +479,7 @@ N 1620 1790 1620 1810 {lab=qr_e2}
 C {devices/lab_pin.sym} 1620 1810 0 1 {name=l207 sig_type=std_logic lab=qr_e2}
 N 1620 1760 1640 1760 {lab=gnd}
 C {devices/lab_pin.sym} 1640 1760 0 1 {name=l208 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 0 1980 0 0 {name=rrdeg_2 model=rsil spiceprefix=X b=0 w=1u l=4.52u m=1 body=gnd}
+C {sg13g2_pr/rsil.sym} 0 1980 0 0 {name=rrdeg_2 model=rsil spiceprefix=X b=0 w=1u l=3.35u m=1 body=gnd}
 N 0 1950 0 1930 {lab=qr_e2}
 C {devices/lab_pin.sym} 0 1930 0 1 {name=l209 sig_type=std_logic lab=qr_e2}
 N 0 2010 0 2030 {lab=gnd}

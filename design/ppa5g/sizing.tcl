@@ -6,7 +6,7 @@ set input_units 20
 set cascode_units 6
 set input_dummies 2
 set cascode_dummies 2
-set degeneration {kind rsil w 1 l 4.52}
+set degeneration {kind rsil w 1 l 3.35}
 set termination {kind rppd w 10 l 1.69}
 set load {kind rppd w 10 l 4.74}
 set coupling_cap {w 26 l 26 units 4}
@@ -17,7 +17,7 @@ set supply_cap {w 20 l 20 units 4}
 set core_small_units 2
 set core_large_units 16
 set core_mirror_units 4
-set reference {kind rsil w 0.5 l 174.37}
+set reference {kind rsil w 0.5 l 174.36}
 set startup {kind rhigh w 0.5 l 115}
 set mirror {w 10 l 1}
 set level_shift_units 1
