@@ -23,8 +23,8 @@ Driver
 ------
 
 Each half has 20 unit input devices (npn13G2, Nx = 1) in parallel, each with its own rsil
-emitter resistor of 40.0 ohm, and 6 unit cascode devices whose bases sit on ``vb2``. The unit
-resistors add to 2.0 ohm per half. Splitting the degeneration per unit keeps the emitter
+emitter resistor of 32.0 ohm, and 6 unit cascode devices whose bases sit on ``vb2``. The unit
+resistors add to 1.6 ohm per half. Splitting the degeneration per unit keeps the emitter
 wiring out of the degeneration and ballasts the units against self-heating. The collector load
 is an rppd resistor of 130 ohm to vcc, and a cmim from ``vb2`` to gnd sits at each half's cascode
 bases. The input array and the cascode array are drawn in common-centroid rows with a dummy
@@ -159,35 +159,40 @@ coupling capacitors for a reactance of at most 10 ohm at 5150 MHz, and the casco
 quiescent current of half the peak-fT current of VCE 1.0 V, so that the class AB peak reaches
 that density. The levers are then moved in this order until every row clears its margin:
 
-1. input units, from the count at the peak-fT density (raised to the least count whose unit
-   resistor can be drawn) in steps of four, so that every common-centroid row holds whole ABBA
-   groups;
-2. the degeneration, from 2.0 ohm per half down to 1.4 ohm;
+1. input units, from the specification's start in steps of four, so that every common-centroid
+   row holds whole ABBA groups (with ``auto`` the start is the count at the peak-fT density,
+   raised to the least count whose unit resistor can be drawn);
+2. the degeneration, from the specification's start (1.6 ohm per half) down to 1.0 ohm;
 3. the cascode base, from 1.75 V down to 1.55 V, for OP1dB and peak VCE;
 4. the collector load, from 130 ohm up to 170 ohm.
 
 The budget keeps a margin of 1.5 dB on OP1dB and 1 dB on the gain. OP1dB after extraction lay
 about 1 dB below the budget's at typical and fast_cold in a sign-off run of an earlier tree of
 this change, not a commit of main (3.82 and 3.44 dBm against 4.70 and 4.47 dBm), which left
-0.44 dB of the row at fast_cold, so the OP1dB margin was raised from 1.0 dB. The sizer now moves the input units from 8 to
-20 (16 falls short of the gain margin at slow_hot) and then the cascode base from 1.75 V to
-1.65 V for OP1dB at fast_cold, whose NMOS sinks raise ``vb2`` through their output conductance.
-Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
+0.44 dB of the row at fast_cold, so the OP1dB margin was raised from 1.0 dB.
 
-==================  ========  ========  =========  ==============
-figure              typical   slow_hot  fast_cold  bar
-==================  ========  ========  =========  ==============
-gain (dB)           12.90     11.21     15.18      at least 11.0
-OP1dB (dBm)         5.12      5.24      4.95       at least 4.5
-OIP3 (dBm)          17.21     16.82     17.37      at least 14.0
-icc (mA)            14.37     12.89     16.12      see below
-peak VCE (V)        0.87      0.86      0.89       at most 1.3
-lv MOS at rest (V)  1.05      1.05      1.04       at most 1.3
-lv MOS at 105 % (V) 1.17      1.17      1.17       at most 1.3
-mu, differential    1.99      1.81      2.14       at least 1.101
-mu, common mode     1.27      1.32      1.26       at least 1.101
-sink error (%)      3.2       2.2       4.9        at most 5
-==================  ========  ========  =========  ==============
+``specs/ppa5g.tcl`` starts the search at 20 input units and 1.6 ohm per half. The layout puts
+about 20 ohm of emitter wiring and head contacts in series with each unit's rsil, and with
+2.0 ohm per half OIP3 with the slow models at -40 C read 12.99 dBm after extraction (section
+Large-signal benches). From the count at the peak-fT density the search would stop at 16 units
+with 1.6 ohm, a layout that has not been simulated. The sizer then moves the cascode base from
+1.75 V to 1.65 V for OP1dB at fast_cold, whose NMOS sinks raise ``vb2`` through their output
+conductance. Its budget, as ``rocsa size specs/ppa5g.tcl`` prints it:
+
+====================  ========  ========  =========  ==============
+figure                typical   slow_hot  fast_cold  bar
+====================  ========  ========  =========  ==============
+gain (dB)             13.33     11.66     15.59      at least 11.0
+OP1dB (dBm)           5.05      5.18      4.89       at least 4.5
+OIP3 (dBm)            18.55     18.43     18.34      at least 14.0
+icc (mA)              14.38     12.90     16.12      see below
+peak VCE (V)          0.87      0.85      0.89       at most 1.3
+lv MOS at rest (V)    1.05      1.05      1.04       at most 1.3
+lv MOS at 105 % (V)   1.17      1.17      1.17       at most 1.3
+mu, differential      1.98      1.81      2.14       at least 1.101
+mu, common mode       1.27      1.32      1.25       at least 1.101
+sink error (%)        3.2       2.2       4.9        at most 5
+====================  ========  ========  =========  ==============
 
 The most current is drawn with the fast models at 80 C, 17.03 mA, or 19.78 mA with the
 allowance. The lv MOS at 105 % of the supply is largest with the fast models at 80 C (1.185 V).
@@ -317,6 +322,30 @@ chosen the same way: OIP3 at typical on the schematic is 15.68, 15.65, 15.61 and
 10,000, 20,000, 40,000 and 80,000 points, so the sign-off form lies about 0.1 dB above the
 finest run.
 
+The row oip3_slow_cold, OIP3 with the slow models at -40 C, is taken with ``twotone_fine``, the
+same deck at reltol 1e-6, because the default tolerance reads about 0.1 dB high there. At 1 ps
+and reltol 1e-6, halving the step and tightening reltol each move OIP3 by less than 0.01 dB. The
+study ran on the wired netlist of the layout with 2.0 ohm per half (commit 54f1620), with the
+run folder of ``signoff sim signoff/ppa5g.toml twotone --corner slow_hot --at temp=-40`` and the
+deck's options and step edited by hand:
+
+========  =======================  ===========
+step      reltol                   OIP3 (dBm)
+========  =======================  ===========
+1 ps      0.001 (ngspice default)  13.113
+1 ps      1e-5                     12.993
+0.5 ps    1e-5                     13.012
+0.25 ps   1e-5                     13.022
+1 ps      1e-5, 10 ns settling     12.986
+1 ps      1e-6                     12.989
+0.5 ps    1e-6                     12.994
+1 ps      1e-7                     12.991
+========  =======================  ===========
+
+At reltol 1e-5 the figure still rises as the step is halved, so that tolerance does not serve.
+On one core of the development machine, with seven other runs beside it, the deck at 1 ps and
+reltol 1e-6 took 14 minutes.
+
 The methods are calibrated in tests/tones.test on stand-ins built from B-sources:
 
 =====================================  ===========  ===========  =========
@@ -339,6 +368,25 @@ above them (a series capacitor).
 
 Figures
 -------
+
+The sign-off run of the tree at commit a22cb9f (``make`` and ``signoff run signoff/ppa5g.toml`` in
+the development tree, SIGNOFF OPEN with only the startup row open) is the first with the
+resistor head contacts in the wired netlist and 1.6 ohm of degeneration per half. Its figures:
+
+============  ==========  ==========  ==========  ==========  =========  ==========  ==========  ========  ========
+corner        icc (mA)    gain (dB)   OP1dB       OIP3        IM3 slope  peak VCE    lv MOS max  mu diff.  mu comm.
+============  ==========  ==========  ==========  ==========  =========  ==========  ==========  ========  ========
+typical       14.37       13.11       +3.88 dBm   14.99 dBm   2.96       0.95 V      1.03 V      1.51      1.27
+slow_hot      12.78       11.42       +4.38 dBm   14.12 dBm   2.96       0.97 V      1.12 V      1.49      1.30
+fast_cold     16.25       15.23       +3.38 dBm   15.48 dBm   2.98       0.94 V      1.02 V      1.54      1.25
+============  ==========  ==========  ==========  ==========  =========  ==========  ==========  ========  ========
+
+OIP3 is least with the slow models at -40 C (row oip3_slow_cold), 13.08 dBm with an IM3 slope
+of 2.96, which leaves 0.08 dB of the row. OP1dB is least at fast_cold with 0.38 dB of margin.
+With the fast models at 80 C the supply current is 17.07 mA, and the largest of 60 mismatch
+samples with the fast models at -40 and 80 C is 18.14 mA. The least gain of 30 mismatch samples
+is 12.70 dB at typical and 10.98 dB at slow_hot, and the gain imbalance is 0.38 dB at 3 sigma.
+The figures that follow come from earlier runs, each named.
 
 The sign-off run at commit 375657e (``make test`` on a clean clone, SIGNOFF OPEN with only the
 startup row open) is the first with the NMOS sinks, the folded ``r1`` and the replica's Metal2
@@ -451,72 +499,78 @@ a live HBT terminal from the GDS with KLayout's R extractor, with the sheet and 
 of the kit's ITF file, and replaces Magic's resistors on those nets by it
 (``layout/hbt_wiring.py``, described in ``layout/README.md``). Each walk starts at the edge of the
 kit cell's pin and stops at the contacts of a resistor head or MOS strip or at a capacitor
-plate, so the rsil and rppd models keep their own head contacts. ppa5g is signed off on that
-netlist (``signoff/ppa5g.toml``, key ``extracted``), and ``signoff/ppa5g.magic.toml`` is the same
+plate. Magic writes rsil, rppd and rhigh with ``postsim=1``, which takes the head contacts out
+of the kit's model, so every resistor head on those nets is joined to its device through its
+drawn cuts at the ITF's 15 ohm for a 0.16 um cut. ppa5g is signed off on that netlist
+(``signoff/ppa5g.toml``, key ``extracted``), and ``signoff/ppa5g.magic.toml`` is the same
 sign-off on Magic's extraction alone.
 
 The resistance from each terminal to the devices that it reaches, with the other ports of its
-net open, from ``build/wired/ppa5g.tsv`` at commit 9d4f678:
+net open, from ``build/wired/ppa5g.tsv`` of the tree at commit a22cb9f:
 
 ==================================  ========  =====================================  ============
 terminal                            units     reaches                                ohm
 ==================================  ========  =====================================  ============
-input emitter                       40        its own rsil head                      4.90
-input collector                     40        the cascode emitters of its half       4.3 to 7.1
-input base                          40        ``rt`` and the input cmims              13.0 to 22.3
-cascode emitter                     12        the input collectors of its half       10.2 to 11.2
-cascode collector                   12        the load and the output cmims          5.2 to 7.1
+input emitter                       40        its own rsil body                      9.95
+input collector                     40        the cascode emitters of its half       4.3 to 7.0
+input base                          40        ``rt`` and the input cmims              12.9 to 22.2
+cascode emitter                     12        the input collectors of its half       10.1 to 11.2
+cascode collector                   12        the load and the output cmims          5.3 to 7.1
 cascode base                        12        ``vb2``'s devices                       3.3 to 3.8
 ``qb`` collector (bias)             16        ``qd1``'s emitter                       51.4 to 58.8
-``qr`` base (bias)                  2         ``rrb``                                 55.1 to 56.8
-``qd2`` emitter (bias)              1         the devices on ``nb``                   41.2
+``qa`` collector (bias)             2         the devices on ``nb``                   58.9 to 60.7
+``qr`` base (bias)                  2         ``rrb``                                 70.0 to 71.7
+``qd2`` emitter (bias)              1         the devices on ``nb``                   56.2
 ``qs`` emitter (bias)               1         the devices on gnd                     20.4
 ==================================  ========  =====================================  ============
 
 The largest of each kind lies in the bias cell, where the currents are tens of microamperes:
-58.8 ohm at a ``qb`` collector, 56.8 ohm at a ``qr`` base and 41.2 ohm at the ``qd2`` emitter. In
-the driver the largest are 7.1 ohm at a collector, 22.3 ohm at an input base and 11.2 ohm at a
-cascode emitter. The input emitters read 4.90 ohm to their rsil head, where Magic's extraction
-gave 9.77 ohm from the label on the strap. Most of it is the head's two Via1 cuts, 4.5 ohm in
-parallel at the ITF's 9 ohm a cut, which Magic's figure counts at about one cut. From the
-rsil's far head to the gnd pin the network reads 4.9 ohm against Magic's 9.9 ohm for the same
-reason, so the wiring between each 40 ohm unit's emitter and the gnd pin falls from about 20 to
-about 10 ohm.
+60.7 ohm at a ``qa`` collector, 71.7 ohm at a ``qr`` base and 56.2 ohm at the ``qd2`` emitter.
+Each of these reaches a resistor of 0.5 um width, whose head holds a single cut of 15 ohm. In
+the driver the largest are 7.1 ohm at a collector, 22.2 ohm at an input base and 11.2 ohm at a
+cascode emitter. The input emitters read 9.95 ohm to their rsil body, 4.95 ohm of strap and
+Via1 cuts and 5.00 ohm for the head's three contacts. From the far head's body to the gnd pin
+the network reads 9.9 to 11.7 ohm, contacts included, so each unit's 32 ohm rsil has about
+20 ohm of wiring and contacts in series (the wired netlist of the tree at commit a22cb9f).
 
 Every row holds on the wired netlist. Its shifts against Magic's extraction alone, from
-``rocsa shifts`` on the clean-clone sign-off run of commit 9d4f678 (``make test``, whose spec group
-is open only on the startup row) and a run of ``signoff run signoff/ppa5g.magic.toml --only
-spec`` on a clone of commit 6d95dc8, whose layout is the same, are (Magic, then wired):
+``rocsa shifts`` on the sign-off run of the tree at commit a22cb9f (section Figures) and a run of
+``signoff run signoff/ppa5g.magic.toml --only spec`` on a clone of the same commit with the same
+layout, are (Magic, then wired):
 
 =========================  ===============  ===============  ===============  ==========
 row                        typical          slow_hot         fast_cold        limit
 =========================  ===============  ===============  ===============  ==========
-gain (dB)                  12.82, 13.16     11.11, 11.34     14.96, 15.50     10 min
-op1db (dBm)                4.09, 4.00       4.49, 4.40       3.81, 3.45       3 min
-oip3 (dBm)                 14.75, 15.10     13.90, 14.11     15.28, 15.69     13 min
-im3_slope                  2.976, 2.964     2.962, 2.961     2.974, 2.991     2.7 to 3.3
-supply_current (mA)        14.38, 14.44     12.85, 12.83     16.16, 16.36     20 max
-vce_peak (V)               0.967, 0.951     0.989, 0.977     0.959, 0.940
-stability                  1.549, 1.514     1.528, 1.498     1.586, 1.541     1.001 min
-stability_common_mode      1.349, 1.291     1.373, 1.318     1.336, 1.269     1.001 min
-mos_voltage (V)            1.044, 1.031     1.135, 1.122     1.039, 1.023     1.5 max
-gain_flatness (dB)         0.105, 0.112     0.131, 0.136     0.082, 0.091     1 max
-gain_flatness_6e (dB)      0.310, 0.328     0.380, 0.396     0.246, 0.270     1 max
-input_match (dB)           -9.20, -9.10     -8.72, -8.66     -9.72, -9.52     -10 (stretch)
-supply_current_driven      18.66, 18.79     17.81, 17.80     19.89, 19.97     20 (stretch)
+gain (dB)                  13.20, 13.11     11.51, 11.42     15.31, 15.23     10 min
+op1db (dBm)                4.21, 3.88       4.66, 4.38       3.83, 3.38       3 min
+oip3 (dBm)                 15.02, 14.99     14.22, 14.12     15.43, 15.48     13 min
+oip3_slow_cold (dBm)                        13.12, 13.08                      13 min
+im3_slope                  2.961, 2.958     2.950, 2.960     2.956, 2.980     2.7 to 3.3
+supply_current (mA)        14.33, 14.37     12.82, 12.78     16.09, 16.25     20 max
+vce_peak (V)               0.967, 0.951     1.021, 0.973     0.959, 0.940     1.5 max
+stability                  1.535, 1.509     1.516, 1.490     1.572, 1.541     1.001 min
+stability_common_mode      1.341, 1.273     1.366, 1.303     1.328, 1.249     1.001 min
+mos_voltage (V)            1.044, 1.030     1.170, 1.123     1.039, 1.022     1.5 max
+gain_flatness (dB)         0.110, 0.112     0.136, 0.138     0.086, 0.089     1 max
+gain_flatness_6e (dB)      0.322, 0.329     0.396, 0.400     0.256, 0.266     1 max
+input_match (dB)           -9.08, -9.02     -8.60, -8.55     -9.61, -9.50     -10 (stretch)
+supply_current_driven      18.89, 18.58     18.08, 17.75     19.98, 19.73     20 (stretch)
 =========================  ===============  ===============  ===============  ==========
 
-The supply current with each corner's models at -40, 27 and 80 C moves by -0.02 to +0.21 mA, and
-the largest of 60 mismatch samples rises from 18.61 to 18.73 mA. The least gain of 30 mismatch
-samples rises from 12.23 to 12.53 dB at typical and from 10.49 to 10.68 dB at slow_hot, and the
-gain imbalance at 3 sigma from 0.34 to 0.40 dB (stretch, 0.5 dB). The gain rises because the
-emitter wiring is about half of what Magic gave, and OP1dB at fast_cold, which falls 0.36 dB, keeps
-0.45 dB of margin. Common-mode mu falls by about 0.06 at every corner. The cascode emitters now
-see 10 to 11 ohm of wiring where Magic put them at the ``mid_p`` and ``mid_n`` root, but which part
-of the wiring moves mu was not traced.
+The supply current with each corner's models at -40, 27 and 80 C moves by -0.04 to +0.16 mA, and
+the largest of 60 mismatch samples from 18.11 to 18.14 mA. The least gain of 30 mismatch samples
+falls from 12.78 to 12.70 dB at typical and from 11.07 to 10.98 dB at slow_hot, and the gain
+imbalance at 3 sigma rises from 0.36 to 0.38 dB (stretch, 0.5 dB). With the head contacts counted
+the wired netlist reads a little less gain than Magic's, and OP1dB falls by 0.28 to 0.44 dB,
+leaving 0.38 dB at fast_cold. Common-mode mu falls by 0.06 to 0.08 at every corner. The cascode
+emitters now see 10 to 11 ohm of wiring where Magic put them at the ``mid_p`` and ``mid_n`` root,
+but which part of the wiring moves mu and OP1dB was not traced.
 
-``rocsa verify`` in the same run puts the bias nodes -20 to +30 mV from the schematic (``vb2``
-+29.5 mV at fast_cold, past its 20 mV, where the run at commit 375657e read 9.0 mV). ``qa`` and
+``rocsa verify`` on the same run puts the bias nodes -19 to +34 mV from the schematic (``vb2``
++34.0 mV at fast_cold, past its 20 mV, where the run at commit 375657e read 9.0 mV). Of the rise
+from the 29.5 mV of the wiring without head contacts, the contacts account for about 4 mV of
+``vb2``, and the shorter degeneration for 0.1 mV (operating points of the extracted netlists with
+the fast models at -40 C). ``qa`` and
 ``qs`` now stand on the bias cell's own ground, 14 and 22 ohm from the gnd pin, as its NMOS sinks
 and ``r1`` already did in Magic's extraction, which is the likely cause; no run with that ground
 shorted was made. No row is touched, and the row ``rocsa:layout`` stays on the pending list
@@ -524,8 +578,8 @@ shorted was made. No row is touched, and the row ``rocsa:layout`` stays on the p
 
 With the degeneration shorted (tests/faults/shorted_degeneration.patch) the wired netlist keeps
 the straps and the ground bus between the input emitters and the gnd pin, where Magic's put
-every emitter at the pin. In the same run OIP3 reads 7.28 dBm at fast_cold with an IM3 slope of
-2.5, and 17.54 and 16.97 dBm at typical and slow_hot with slopes of 4.5 and 4.0, which are no
-intercepts, so the oip3 row fails at fast_cold alone. The faulted driver draws 22.17 mA at
-fast_cold, and a second entry of the same patch (``shorted_degeneration_current``) holds it to
-the supply_current row.
+every emitter at the pin. In the sign-off run of the tree at commit a22cb9f OIP3 reads 3.82 dBm at
+fast_cold with an IM3 slope of 1.6, and 16.18 and 16.92 dBm at typical and slow_hot with slopes
+of 4.2 and 4.0, which are no intercepts, so the oip3 row fails at fast_cold alone. The faulted
+driver draws 22.99 mA at fast_cold, and a second entry of the same patch
+(``shorted_degeneration_current``) holds it to the supply_current row.

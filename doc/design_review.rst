@@ -7,7 +7,7 @@ plan's extensions (17 to 24); cases worked on the schematic netlist where the de
 from the plan, that is per-unit degeneration, a four-to-one mirror in the delta-VBE core, a
 two-unit replica at the input current density and the compensation of the replica loop (D1 to
 D7); cases worked on the planned NMOS sink mirror of the bias cell before it was built (N1 to
-N6); and faults found by the sign-off runs of the layout (E1 to E8). Each finding states the
+N6); and faults found by the sign-off runs of the layout (E1 to E9). Each finding states the
 failing case, its severity, what was done, and the test or run that covers it. "Waits" names
 the part of the project that will carry the check once it is built; every such part stands in
 ``signoff/pending``.
@@ -39,14 +39,15 @@ Plan review
        gain row at slow_hot.
      - serious
      - The sizer works at every corner and moves the input units until the slow_hot gain clears
-       its margin, which takes 20 units per half; the current is held at the fast models at 80 C.
+       its margin, which took 20 units per half at 2.0 ohm; the specification now starts it at 20
+       units with 1.6 ohm (E9). The current is held at the fast models at 80 C.
      - tests/size.test finding-2 (ten units at the supply ceiling fall short of the gain row at
        slow_hot in the sizer's own budget), and row gain at slow_hot on the extracted netlist.
    * - 3
      - A 2 ohm degeneration cannot be drawn as one fixed resistor, rsil rises 0.34 dB worth at
        slow_hot, and emitter wiring adds to it.
      - serious
-     - One rsil resistor per input unit (40.0 ohm each at typical), so the wiring of a shared
+     - One rsil resistor per input unit (32.0 ohm each at typical), so the wiring of a shared
        emitter bus is no longer in the degeneration. The sizer takes each unit's value at every
        corner from the kit's rsil model at that corner's temperature. The extracted contacts of
        each unit still add to it (design review finding D2).
@@ -481,24 +482,23 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
      - Magic joins every npn13G2 terminal at its net's root node, so the extracted netlist held
        no wiring between an HBT and the devices it reaches, except where the root was a label on
        that wire. The input emitters, whose label sits on their straps, read 9.77 ohm to their
-       rsil head, about twice what the kit's ITF gives for the strap and the head's two Via1
-       cuts (4.90 ohm). Every other HBT terminal sat at its root: the input collectors and
-       cascode emitters on ``mid_p`` and ``mid_n`` with no resistance at all, and ``qa`` and
-       ``qs`` at the ground pin.
+       rsil, where the wired netlist gives 9.95 ohm with the head's contacts (E9). Every other
+       HBT terminal sat at its root: the input collectors and cascode emitters on ``mid_p`` and
+       ``mid_n`` with no resistance at all, and ``qa`` and ``qs`` at the ground pin.
      - serious
      - ``rocsa wiring`` extracts the network of every net that holds a live HBT terminal from
        the GDS with KLayout's R extractor and the ITF values, and replaces Magic's resistors on
        those nets by it; ppa5g is signed off on that netlist (``extracted``). No spec row
-       breaks. Gain rises 0.23 to 0.53 dB and OP1dB falls by up to 0.36 dB (fast_cold, 0.45 dB
+       breaks. Gain falls by 0.08 to 0.10 dB and OP1dB by up to 0.44 dB (fast_cold, 0.38 dB
        over its limit) against a run on Magic's extraction alone (design description, Wiring
-       at the HBT terminals, clean-clone run at commit 9d4f678).
+       at the HBT terminals, run of the tree at commit a22cb9f).
      - Every spec row in the sign-off; tests/hbt_wiring.test (strip, via stack, shared trunk
        and its splice, resistor body, missing layer, garbled ITF, unreadable GDS, no label),
        tests/layout.test wiring-writes.
    * - E8
      - With E7, ``qa`` and ``qs`` stand on the bias cell's ground, 14 and 22 ohm from the gnd
        pin, as the cell's NMOS sinks and ``r1`` already did in Magic's extraction (17 to 24 ohm).
-       The bias nodes move -20 to +30 mV from the schematic, and ``vb2`` is 29.5 mV high at
+       The bias nodes move -19 to +34 mV from the schematic, and ``vb2`` is 34.0 mV high at
        fast_cold, past the 20 mV that ``rocsa verify`` holds (9.0 mV in the run at commit
        375657e). That ground is the likely cause; it was not proven by a run with it shorted.
      - minor
@@ -506,5 +506,11 @@ at 80 C, solved over the wire resistances that Magic wrote for each net.
        channel and on its 1 um Metal1 ring; which of them carries the drop was not traced. A
        Metal5 strap over the track is the fix to try. The row ``rocsa:layout`` stays on the
        pending list.
-     - ``rocsa verify`` in ``make test``, against the row ``rocsa:layout`` (clean-clone run at
-       commit 9d4f678).
+     - ``rocsa verify`` in ``make test``, against the row ``rocsa:layout`` (run of the tree at
+       commit a22cb9f).
+   * - E9
+     - ``rocsa wiring`` dropped every rewired resistor head's contacts (``postsim=1``). OIP3
+       with the slow models at -40 C then read 12.99 dBm.
+     - serious
+     - Cuts at the ITF's value; 1.6 ohm per half (13.08 dBm).
+     - hbt-wiring-head-contacts; row oip3_slow_cold.

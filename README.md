@@ -32,7 +32,7 @@ can be run alone:
 | `rocsa schematic` | `design/ppa5g/*.sch`, `*.sym` through xschem, netlists in `build/netlist` |
 | `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice`, `twotone.spice` and `twotone_fine.spice` (the two-tone deck at reltol 1e-6, for the OIP3 row with the slow models at -40 C), with probes in the p1db deck on every npn13G2 and lv MOS of the schematic netlist |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
-| `rocsa wiring` | `build/wired/ppa5g.spice`: Magic's extraction of ppa5g (`signoff extract signoff/ppa5g.magic.toml ppa5g`) with the resistance of the wires at every npn13G2 terminal, which Magic leaves out, from `layout/hbt_wiring.py` on the GDS, and `build/wired/ppa5g.tsv`, each HBT terminal's wiring resistance to the devices it reaches (`make` runs it after `rocsa layout`) |
+| `rocsa wiring` | `build/wired/ppa5g.spice`: Magic's extraction of ppa5g (`signoff extract signoff/ppa5g.magic.toml ppa5g`) with the resistance of the wires at every npn13G2 terminal, which Magic leaves out, and the drawn contacts of every resistor head on those nets, from `layout/hbt_wiring.py` on the GDS, and `build/wired/ppa5g.tsv`, each HBT terminal's wiring resistance to the devices it reaches (`make` runs it after `rocsa layout`) |
 | `rocsa shifts MAGIC.csv WIRED.csv` | prints each row's shift between two sign-off runs' `spec/values.csv`, the first on Magic's extraction alone (`signoff run signoff/ppa5g.magic.toml`), the second with the wiring |
 | `rocsa verify` | runs the sparam and p1db benches and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice, or when the OP1dB verdict (within 2 dB) and the row `rocsa:predict:op1db` of the pending list disagree. It also runs the operating point of the extracted netlist that the sign-off wrote (`--extracted PATH`), prints every budget node's shift at each corner with the largest, and holds the largest shift of a bias node (vb1, vb2 and the bias cell's nets) to 20 mV against the row `rocsa:layout` in the same way (`make test` runs it after the sign-off) |
 
