@@ -259,7 +259,10 @@ written with no branch below one square of TopMetal2 (0.011 ohm). With the ppa5g
 commit 9d4f678 in the decks of that run, 40 orderings (seeds 0 to 39) of p1db at every corner
 and of twotone at typical and fast_cold all converge, and twotone at slow_hot fails on 2 of 40
 (seeds 27 and 32), against 1 of 80 on Magic's extraction in the count above. The slow_hot
-operating point stays near the edge, and the wiring has not made it safer.
+operating point stays near the edge, and the wiring has not made it safer. On the decks of the
+sign-off run of the tree at commit a22cb9f (head contacts, 1.6 ohm per half), 40 orderings of
+p1db at every corner, of twotone at fast_cold and of twotone_fine all converge, and twotone fails
+on 1 of 40 at slow_hot (seed 34) and at typical (seed 24).
 
 The p1db bench takes the small-signal gain at -30 dBm. A drive of 0 dBm must compress the gain
 by 1 dB or more, or it is raised by 3 dB at most three times. Eight bisection steps in the
