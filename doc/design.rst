@@ -38,8 +38,11 @@ their emitter run against two diode units (``qa``) that a PMOS mirror feeds with
 current, so the core current is VT ln(32) / R1, 41 uA at typical (95 mV across 2.35 kohm). The
 factor of four in the mirror lengthens the delta-VBE to 90 mV, which cuts the share of unit HBT
 mismatch in the reference current from 3.6 % to 2.2 %. An rhigh resistor from vcc to the core's
-base node keeps the core out of its zero-current state. Diode-connected units in series with
-the mirror drains hold every PMOS within 1.5 V of its well.
+base node keeps the core out of its zero-current state. At rest, under drive and during vcc
+ramps of 1 us or slower, diode-connected units in series with the mirror drains hold every PMOS
+within 1.5 V of its well. During a vcc ramp of 100 ns this fails: while ``vb2`` lags vcc, the
+replica mirror ``mp3`` sees more than 1.5 V from drain to source and the cascode npn13G2 more
+than 1.5 V from collector to emitter for some tens of nanoseconds.
 
 The input bias is a replica of two input units, each with its own emitter resistor and a
 cascode unit above it, fed with 16 times the core current from a PMOS mirror, so it runs at the
