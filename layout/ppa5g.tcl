@@ -272,8 +272,11 @@ proc layout::driver_cascodes {y_bottom} {
 
         # The Metal1 strip is 0.24 um wide and would put tens of ohms in the bases across the row,
         # which takes the common-mode stability margin at 20 GHz. A Metal2 strap on the side away
-        # from the emitters takes the strip down through Via1 at every unit.
-        set inner [expr {$out < 0 ? $b2 : $b1}]
+        # from the emitters takes the strip down through Via1 at every unit. The strap stops at the
+        # Via1 row's edge, 0.02 um short of the strip's edge on the emitter side, so that it stands
+        # 0.255 um from the Metal2 of each unit's emitter: a line wider than 0.39 um over a run of
+        # more than 1 um needs 0.24 um (M2.e).
+        set inner [expr {$out < 0 ? $b2 - 0.02 : $b1 + 0.02}]
         set outer [expr {$row_y + $out * $driver_base_strap}]
         rect metal2 [expr {[lindex $links 0] - 0.5}] [expr {min($inner, $outer)}] \
             [expr {[lindex $links 1] + 0.5}] [expr {max($inner, $outer)}]
