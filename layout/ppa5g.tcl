@@ -597,12 +597,14 @@ proc layout::driver_draw {} {
                 lappend ys [expr {$y_tab + 1.1}]
                 # TopMetal2 over the whole input array, so that no unit's ground stands more than
                 # a fraction of a millivolt from another's: two plates, each from its bus to a
-                # slit along the middle, as TopMetal2 wider than 30 um needs slits (Slt.c.TM2)
+                # slit along the middle, as TopMetal2 wider than 30 um needs slits (Slt.c.TM2).
+                # The slit is 5 um wide: plates wider than 5 um over a run of more than 50 um
+                # stand 5 um apart (TM2.bR).
                 set g1 [tcl::mathfunc::min {*}[concat {*}$ground_strips]]
                 set g2 [tcl::mathfunc::max {*}[concat {*}$ground_strips]]
                 set middle [expr {($g1 + $g2) / 2.0}]
-                rect metal7 $in_x1 $g1 $x [expr {$middle - 1.0}]
-                rect metal7 $in_x1 [expr {$middle + 1.0}] $x $g2
+                rect metal7 $in_x1 $g1 $x [expr {$middle - 2.5}]
+                rect metal7 $in_x1 [expr {$middle + 2.5}] $x $g2
                 lappend ys $g1 $g2
             }
         }
