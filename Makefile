@@ -1,6 +1,6 @@
 ROCSA := tclsh bin/rocsa
 
-.PHONY: all setup characterisation size schematic benches layout verify test tcltest signoff clean
+.PHONY: all setup characterisation size schematic benches layout spacing verify test tcltest signoff clean
 
 all: setup characterisation size schematic benches layout
 
@@ -31,6 +31,7 @@ layout: setup schematic
 test: setup
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(ROCSA) spacing || status=1; \
 	signoff run signoff/ppa5g.toml || status=1; \
 	$(ROCSA) verify || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
@@ -38,6 +39,9 @@ test: setup
 
 tcltest: setup
 	tclsh tests/all.tcl
+
+spacing: setup
+	$(ROCSA) spacing
 
 verify: setup
 	$(ROCSA) verify

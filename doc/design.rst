@@ -474,6 +474,12 @@ cell's replica returns its emitter resistors on a Metal5 bar that is the cell's 
 that the replica and the input units stand within about 1.2 mV of each other (design review
 finding E1). Each row of cascode bases has a Metal2 strap, ``vb2`` is labelled at the bases,
 and ``vb1`` is fed at the middle of the wire between the two terminations (findings E2, E3).
+The base strap stops 0.02 um short of the base strip on the emitter side, so that it stands
+0.255 um from each unit's emitter Metal2 (M2.e requires 0.24 um beside a line wider than 0.39 um).
+The TopMetal2 plates over the input array are split along the middle by a 5 um slit, the space
+TM2.bR requires between lines wider than 5 um over a run of more than 50 um. The kit's DRC deck
+does not report either rule where both lines are wide or the gap is a notch, so ``rocsa
+spacing`` measures them and the other wide-line space rules on the GDS of ``ppa5g``.
 
 In the bias cell the NMOS sinks stand right of ``r1`` in a ptap ring of their own, two rows of
 four units with no dummies. The lower row reads ``mn2 mn1 mn0 mn2`` and the upper row the same

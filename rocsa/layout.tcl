@@ -101,6 +101,31 @@ proc rocsa::layout::wiring {args} {
 
 rocsa::command wiring rocsa::layout::wiring "HBT wiring resistance from the GDS, spliced into Magic's extraction of ppa5g (build/wired)"
 
+# space beside wide metal lines, which the kit's deck leaves unreported where both lines are wide
+# or the gap is a notch
+proc rocsa::layout::spacing_command {gds cell} {
+    set rules [rocsa::kit_file libs.tech klayout python sg13g2_pycell_lib sg13g2_tech_mod.json]
+    return [list [python] [rocsa::path layout wide_space.py] --gds $gds --cell $cell --rules $rules]
+}
+
+proc rocsa::layout::spacing {args} {
+    if {[llength $args] > 0} {
+        rocsa::fail "usage: rocsa spacing"
+    }
+    set gds [rocsa::path build gds ppa5g.gds]
+    if {![file exists $gds]} {
+        rocsa::fail "no $gds: run rocsa layout first"
+    }
+    set status [catch {exec {*}[spacing_command $gds ppa5g] 2>@1} text]
+    regsub {\n?child process exited abnormally$} $text {} text
+    if {$status} {
+        rocsa::fail "the space beside wide lines in ppa5g fails or was not checked:\n$text"
+    }
+    puts $text
+}
+
+rocsa::command spacing rocsa::layout::spacing "space beside wide metal lines in build/gds/ppa5g.gds (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)"
+
 # row shifts of the wiring, from the values.csv of two sign-off runs
 proc rocsa::layout::read_values {path} {
     set text [rocsa::read_text $path]

@@ -19,7 +19,7 @@ described in `doc/design.rst`.
 Two commands do all set-up and work, from the project root:
 
     make         # set-up, then every view of ppa5g from source: device table, sizing, schematics, netlists, benches, GDS
-    make test    # the Tcl tests, `signoff run signoff/ppa5g.toml`, `rocsa verify`, then the pending list
+    make test    # the Tcl tests, `rocsa spacing`, `signoff run signoff/ppa5g.toml`, `rocsa verify`, then the pending list
 
 `bin/rocsa` is the tool itself (`tclsh bin/rocsa help`). Its steps read and write files, so each
 can be run alone:
@@ -33,6 +33,7 @@ can be run alone:
 | `rocsa benches` | `benches/dc.spice`, `sparam.spice`, `p1db.spice`, `twotone.spice` and `twotone_fine.spice` (the two-tone deck at reltol 1e-6, for the OIP3 row with the slow models at -40 C), with probes in the p1db deck on every npn13G2 and lv MOS of the schematic netlist |
 | `rocsa layout` | `build/gds/ppa5g.gds` and `build/gds/ppa_bias.gds` through Magic |
 | `rocsa wiring` | `build/wired/ppa5g.spice`: Magic's extraction of ppa5g (`signoff extract signoff/ppa5g.magic.toml ppa5g`) with the resistance of the wires at every npn13G2 terminal, which Magic leaves out, and the drawn contacts of every resistor head on those nets, from `layout/hbt_wiring.py` on the GDS, and `build/wired/ppa5g.tsv`, each HBT terminal's wiring resistance to the devices it reaches (`make` runs it after `rocsa layout`) |
+| `rocsa spacing` | prints the space beside wide metal lines in `build/gds/ppa5g.gds` for the kit's rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR, measured by `layout/wide_space.py` with the limits of the kit's rule table, and fails on any space below its limit or on a GDS or table it cannot read. The kit's DRC deck, which the sign-off runs, leaves these rules unreported where both lines are wide or the gap is a notch in one shape (`make test` runs it before the sign-off) |
 | `rocsa shifts MAGIC.csv WIRED.csv` | prints each row's shift between two sign-off runs' `spec/values.csv`, the first on Magic's extraction alone (`signoff run signoff/ppa5g.magic.toml`), the second with the wiring |
 | `rocsa verify` | runs the sparam and p1db benches and an operating point of the schematic, prints them beside the prediction, and fails when the gain at typical is more than 1.5 dB from ngspice, or when the OP1dB verdict (within 2 dB) and the row `rocsa:predict:op1db` of the pending list disagree. It also runs the operating point of the extracted netlist that the sign-off wrote (`--extracted PATH`), prints every budget node's shift at each corner with the largest, and holds the largest shift of a bias node (vb1, vb2 and the bias cell's nets) to 20 mV against the row `rocsa:layout` in the same way (`make test` runs it after the sign-off) |
 
@@ -47,7 +48,8 @@ parasitics, runs the benches on the extracted netlists at the three corners and 
 samples, and holds every figure against the specification. It also checks that the committed
 characterisation table and figure, the sizing and its prediction equal the ones that `make` has
 just built, and that the planted faults under `tests/faults` are caught. Only a last line of `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
+is signed off. `rocsa spacing` stands in for the wide-line space rules that the kit's deck
+does not report (see the command table). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which `make test` prints, and no release is cut while that file holds a row.
 
 ## Required tools
