@@ -73,7 +73,7 @@ from the PATH; without root it prints the one command to run as root and fails. 
 | `characterisation/` | the npn13G2 table and its peak-fT picks (written by `rocsa characterise`) |
 | `specs/` | the specification that `rocsa size` sizes against |
 | `design/ppa5g/` | sizing and prediction (written by `rocsa size`), schematics and symbols (written by `rocsa schematic`) |
-| `layout/` | Magic Tcl layout scripts, the GDS post-step and the HBT wiring estimator |
+| `layout/` | Magic Tcl layout scripts, the GDS post-step, the HBT wiring estimator and the wide-line space check |
 | `benches/` | bench decks (written by `rocsa benches`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design description and design review |

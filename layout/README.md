@@ -215,3 +215,13 @@ gets a node of its own (`NET__xNAME_c`), each device terminal keeps Magic's node
 and Magic's inner nodes of the net stand at the label port. Capacitors stay as Magic wrote them.
 Every net of an HBT terminal must be labelled in the top cell, which is why the bias cell's
 replica base `vb1r` carries a label.
+
+## Wide-line spaces
+
+The kit's DRC deck measures the wide-line space rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) from the
+metal to the part of the same metal that is wider than the rule's width, with shielding on. Where
+both lines are wide, or the gap is a notch in one shape, the wide part's edges lie on the metal's
+own edges and shield the pair, so the deck reports nothing. `wide_space.py` (KLayout Python, run by
+`rocsa spacing`) makes the same measurement with shielding off, with the limits of the kit's rule
+table, and fails on any space below its limit. TopMetal2 under the inductor marker is left out, as
+in the kit's deck.
