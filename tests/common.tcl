@@ -143,6 +143,13 @@ proc tree_copy {name} {
     return $tree
 }
 
+# a tree copy with the layout scripts, so that the GDS lands in the copy's build/
+proc layout_tree {name} {
+    set tree [tree_copy $name]
+    file copy [file join $::project layout] [file join $tree layout]
+    return $tree
+}
+
 # one rocsa command in a tree; environment is a list of NAME=VALUE, or -u NAME to drop one
 proc rocsa_in {tree environment args} {
     set out [file join $::scratch_root rocsa.out]

@@ -1,12 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# a tree copy with the layout scripts, so that the GDS lands in the copy's build/
-proc layout_tree {name} {
-    set tree [tree_copy $name]
-    file copy [file join $::project layout] [file join $tree layout]
-    return $tree
-}
-
 proc gds_of {tree cell} {
     return [file join $tree build gds $cell.gds]
 }

@@ -121,8 +121,7 @@ test space-rule-garbled {a rule table that is not JSON, or with a limit of zero,
 
 # rocsa spacing reads build/gds/ppa5g.gds of its own tree
 proc spacing_tree {name case} {
-    set tree [tree_copy $name]
-    file copy [file join $::project layout] [file join $tree layout]
+    set tree [layout_tree $name]
     if {$case ne ""} {
         set folder [scratch ${name}_gds]
         exec [rocsa::layout::python] $::space_cases $folder ppa5g
