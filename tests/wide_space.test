@@ -58,9 +58,21 @@ test space-very-wide {0.595 um beside a line wider than 10 um over 10.005 um bre
     list [space m2_wide_0595] [space m2_wide_0600]
 } -result {{1 {{M2.f 1 {0, 10.3025}}}} {0 {}}}
 
+test space-very-wide-limits {beside a line of exactly 10 um, or over a run of exactly 10 um, 0.595 um passes} -body {
+    list [space m2_wide_width_10] [space m2_wide_run_10]
+} -result {{0 {}} {0 {}}}
+
 test space-metal1 {Metal1 has its own limits: 0.215 um beside a 0.305 um line breaks M1.e, 0.22 um passes} -body {
     list [space m1_0215] [space m1_0220]
 } -result {{1 {{M1.e 1 {0, 0.4125}}}} {0 {}}}
+
+test space-metal1-limits {Metal1 at 0.215 um beside a line of exactly 0.3 um, or over a run of exactly 1 um, passes} -body {
+    list [space m1_width_0300] [space m1_run_1000]
+} -result {{0 {}} {0 {}}}
+
+test space-metal1-very-wide {0.595 um beside a Metal1 line wider than 10 um over 10.005 um breaks M1.f only} -body {
+    space m1_wide_0595
+} -result {1 {{M1.f 1 {0, 10.3025}}}}
 
 test space-metal3-to-5 {each of Metal3, Metal4 and Metal5 is read on its own layer} -body {
     space m3_to_m5
@@ -77,6 +89,11 @@ test space-plates-slit {a 4.995 um slit between TopMetal2 plates 5.005 um wide a
 test space-plates-limits {a 5 um slit passes, as does a 4.995 um slit over a run of exactly 50 um} -body {
     list [space tm2_slit_5000] [space tm2_run_50]
 } -result {{0 {}} {0 {}}}
+
+test space-plates-just-past {a 4.995 um slit over a run of 50.005 um breaks TM2.bR, between plates of exactly 5 um it passes} -body {
+    lassign [space tm2_run_50005] status failed
+    list $status [lmap item $failed {lrange $item 0 1}] [space tm2_width_5]
+} -result {1 {{TM2.bR 1}} {0 {}}}
 
 test space-plates-inductor {TopMetal2 under the inductor marker is left out, as in the kit's deck} -body {
     space tm2_inductor

@@ -54,10 +54,15 @@ def main():
     write(folder, "m2_run_1005", beside("Metal2", 1.18, 0.235, 1.005))
     write(folder, "m2_wide_0595", beside("Metal2", 10.005, 0.595, 10.005, 0.5, 12.0))
     write(folder, "m2_wide_0600", beside("Metal2", 10.005, 0.6, 10.005, 0.5, 12.0))
+    write(folder, "m2_wide_width_10", beside("Metal2", 10.0, 0.595, 10.005, 0.5, 12.0))
+    write(folder, "m2_wide_run_10", beside("Metal2", 10.005, 0.595, 10.0, 0.5, 12.0))
 
     # Metal1 has its own limits, 0.22 um beside a line wider than 0.3 um
     write(folder, "m1_0215", beside("Metal1", 0.305, 0.215, 1.85))
     write(folder, "m1_0220", beside("Metal1", 0.305, 0.22, 1.85))
+    write(folder, "m1_width_0300", beside("Metal1", 0.3, 0.215, 1.85))
+    write(folder, "m1_run_1000", beside("Metal1", 0.305, 0.215, 1.0))
+    write(folder, "m1_wide_0595", beside("Metal1", 10.005, 0.595, 10.005, 0.5, 12.0))
 
     boxes = []
     for step, layer in enumerate(("Metal3", "Metal4", "Metal5")):
@@ -68,6 +73,8 @@ def main():
     write(folder, "tm2_slit_4995", plates(5.005, 4.995))
     write(folder, "tm2_slit_5000", plates(5.005, 5.0))
     write(folder, "tm2_run_50", plates(5.005, 4.995, 50.0))
+    write(folder, "tm2_run_50005", plates(5.005, 4.995, 50.005))
+    write(folder, "tm2_width_5", plates(5.0, 4.995))
     write(folder, "tm2_inductor", plates(5.005, 4.995) + [("IND", -1.0, -1.0, 65.0, 16.0)])
 
 
